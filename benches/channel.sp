@@ -1,0 +1,96 @@
+Vilcor channel: supply ramp, reset, calibration, then a train of pulses
+.include $ROOT/top/vilcor.spice
+.include $ROOT/top/tone.spice
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 itl4=50
+
+* schedule
+.param trel=20u tfirst=70u tgap=10u tstop=142u
+.param ctest=100f edge=5n
+.param q1=2f q2=5f q3=10f q4=20f q5=30f q6=40f q7=50f
+.param t1=tfirst t2='tfirst+tgap' t3='tfirst+2*tgap' t4='tfirst+3*tgap'
+.param t5='tfirst+4*tgap' t6='tfirst+5*tgap' t7='tfirst+6*tgap'
+.param v1='-q1/ctest' v2='v1-q2/ctest' v3='v2-q3/ctest' v4='v3-q4/ctest'
+.param v5='v4-q5/ctest' v6='v5-q6/ctest' v7='v6-q7/ctest'
+
+* supplies, ramped over 10 us
+vsup supply 0 pwl(0 0 10u {vdd})
+rsup supply vdd 0.5
+vsupd supplyd 0 pwl(0 0 10u {vddd})
+rsupd supplyd vddd 0.5
+
+* detector: 5 pF, 1 nA of leakage with its shot noise (2qI over 10 ns samples)
+cdet in 0 5p
+ileak in 0 dc 1n trrandom(2 10n 0 0.126n 1n)
+
+* charge injection, electrons, through a test capacitor
+vinj injsource 0 pwl(0 0 't1-edge/2' 0 't1+edge/2' {v1} 't2-edge/2' {v1} 't2+edge/2' {v2}
++ 't3-edge/2' {v2} 't3+edge/2' {v3} 't4-edge/2' {v3} 't4+edge/2' {v4} 't5-edge/2' {v4} 't5+edge/2' {v5}
++ 't6-edge/2' {v5} 't6+edge/2' {v6} 't7-edge/2' {v6} 't7+edge/2' {v7})
+rinj injsource inj 50
+cinj inj in {ctest}
+
+* tone through 1 kohm
+vtone tonesource 0 dc 0 sin(0 50m {ftone})
+rtone tonesource tone 1k
+
+* logic inputs through 50 ohm, 2 ns edges
+vclk clksource 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+rclk clksource clk 50
+vrst rstsource 0 pwl(0 0 'trel-1n' 0 'trel+1n' {vddd})
+rrst rstsource rst_n 50
+rcal cal_req 0 50
+rmanual manual 0 50
+rcode4 code_in4 0 50
+rcode3 code_in3 0 50
+rcode2 code_in2 0 50
+rcode1 code_in1 0 50
+rcode0 code_in0 0 50
+
+xdut in tone outp outn clk rst_n cal_req manual code_in4 code_in3 code_in2 code_in1 code_in0
++ code4 code3 code2 code1 code0 done err vdd vddd 0 vilcor
+
+* loads
+coutp outp 0 1p
+coutn outn 0 1p
+cdone done 0 10f
+cerr err 0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+
+.tran 2n {tstop} 0 5n
+
+.meas tran release param='trel'
+.meas tran supply_v param='vdd'
+.meas tran logic_v param='vddd'
+.meas tran inject_1 param='t1'
+.meas tran inject_2 param='t2'
+.meas tran inject_3 param='t3'
+.meas tran inject_4 param='t4'
+.meas tran inject_5 param='t5'
+.meas tran inject_6 param='t6'
+.meas tran inject_7 param='t7'
+.meas tran charge_1 param='q1*1e15'
+.meas tran charge_2 param='q2*1e15'
+.meas tran charge_3 param='q3*1e15'
+.meas tran charge_4 param='q4*1e15'
+.meas tran charge_5 param='q5*1e15'
+.meas tran charge_6 param='q6*1e15'
+.meas tran charge_7 param='q7*1e15'
+
+.save v(outp) v(outn) v(xdut.xanalog.csa_out) v(done) v(err) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save i(vsup) i(vsupd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vout = v(outp) - v(outn)
+let vcsa = v(xdut.xanalog.csa_out)
+let isup = -i(vsup)
+let isupd = -i(vsupd)
+wrdata channel.dat vout vcsa done err code4 code3 code2 code1 code0 isup isupd
+.endc
+.end

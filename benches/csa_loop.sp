@@ -1,0 +1,71 @@
+csa loop gain, rise time and rest level with a 5 pF detector
+.option method=gear reltol=1e-4
+
+* supplies and bias
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+xbias_t vcm_t vbank_t vp_t vn_t vtune_t ib_t vdd vdd vdd vdd vdd 0 bias
+xbias_a vcm_a vbank_a vp_a vn_a vtune_a ib_a vdd vdd vdd vdd vdd 0 bias
+xbias_b vcm_b vbank_b vp_b vn_b vtune_b ib_b vdd vdd vdd vdd vdd 0 bias
+
+* reset released at 1 us
+vhold hold_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vholdb holdb_source 0 pwl(0 0 1u 0 1.002u {vdd})
+rhold hold_source hold 100
+rholdb holdb_source holdb 100
+vhold_off hold_off_source 0 0
+vholdb_off holdb_off_source 0 {vdd}
+rhold_off hold_off_source hold_off 100
+rholdb_off holdb_off_source holdb_off 100
+
+* transient copy: 20 fC at 3 us, 50 fC at 15 us, through a 200 fF test capacitor
+vtest test_source 0 pwl(0 0.35 3u 0.35 3.005u 0.25 15u 0.25 15.005u 0)
+rtest test_source test 50
+xc_test test in_t cap_cmim w=11.5u l=11.5u
+cdet_t in_t 0 5p
+ileak_t in_t 0 1n
+xcsa_t in_t out_t hold holdb ib_t vdd 0 csa
+xload_t out_t 0 cap_cmim w=6u l=6u
+
+* loop gain: the same loop driven by a zero-dc current at in (copy a) and at out (copy b),
+* so the dc point is untouched and T = -(out_a/in_a)*(in_b/out_b)
+cdet_a in_a 0 5p
+ileak_a in_a 0 1n
+iinject_a 0 in_a dc 0 ac 1
+xcsa_a in_a out_a hold_off holdb_off ib_a vdd 0 csa
+xload_a out_a 0 cap_cmim w=6u l=6u
+cdet_b in_b 0 5p
+ileak_b in_b 0 1n
+iinject_b 0 out_b dc 0 ac 1
+xcsa_b in_b out_b hold_off holdb_off ib_b vdd 0 csa
+xload_b out_b 0 cap_cmim w=6u l=6u
+
+.control
+save in_a out_a in_b out_b out_t in_t
+ac dec 40 10 10g
+let loop = -(out_a/in_a)*(in_b/out_b)
+let loop_db = db(loop)
+let loop_phase = cph(loop)*180/pi
+meas ac crossover_hz when loop_db=0 fall=1
+meas ac crossover_phase find loop_phase at=crossover_hz
+let pm_deg = 180 + crossover_phase
+meas ac loop_dc_db find loop_db at=1e3
+print pm_deg crossover_hz loop_dc_db
+
+tran 0.2n 26u 0 20n
+meas tran out_dc find v(out_t) at=2.99u
+meas tran in_dc find v(in_t) at=2.99u
+meas tran top_20 max v(out_t) from=3u to=3.2u
+let level_10 = out_dc + 0.1*(top_20 - out_dc)
+let level_90 = out_dc + 0.9*(top_20 - out_dc)
+meas tran t10 when v(out_t)=$&level_10 rise=1 from=3u
+meas tran t90 when v(out_t)=$&level_90 rise=1 from=3u
+let rise_ns = (t90 - t10)*1e9
+let step_mv = (top_20 - out_dc)*1e3
+meas tran base_50 find v(out_t) at=14.99u
+meas tran top_50 max v(out_t) from=15u to=15.2u
+meas tran left_50 find v(out_t) at=25.005u
+let drain_pct = 100*(left_50 - base_50)/(top_50 - base_50)
+print out_dc in_dc rise_ns step_mv drain_pct
+.endc
+.end

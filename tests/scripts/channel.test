@@ -1,0 +1,118 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. .. scripts channel.tcl]
+
+# a channel record: 20 mV/fC pulses peaking 250 ns after injection, a 1 % undershoot
+# with a 2 us tail, done rising 42 us after release, code 13
+proc record {args} {
+    array set option {polarity 1 done_edge rise loss_mv 0 peaking 250e-9}
+    array set option $args
+    set charges {2 5 10 20 30 40 50}
+    set starts {}
+    foreach charge $charges index {0 1 2 3 4 5 6} {
+        lappend starts [expr {70e-6 + 10e-6 * $index}]
+    }
+    set columns {time vout vcsa done err code4 code3 code2 code1 code0 isup isupd}
+    foreach name $columns {
+        set table($name) {}
+    }
+    for {set i 0} {$i <= 28000} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set v 0.0
+        foreach start $starts charge $charges {
+            set x [expr {($t - $start) / $option(peaking)}]
+            if {$x > 0} {
+                set height [expr {0.02 * $charge - $option(loss_mv) * 1e-3}]
+                set v [expr {$v + $height * pow($x, 4) * exp(4 * (1 - $x))}]
+                set v [expr {$v - 0.01 * $height * (1 - exp(-($t - $start) / 100e-9)) * exp(-($t - $start) / 2e-6)}]
+            }
+        }
+        set rising [expr {$t > 62e-6}]
+        set level [expr {$option(done_edge) eq "rise" ? $rising : !$rising}]
+        foreach name $columns value [list $t [expr {$option(polarity) * $v + 0.3}] 2.2 [expr {1.2 * $level}] 0 0 1.2 1.2 0 1.2 0.9e-3 1e-5] {
+            lappend table($name) $value
+        }
+    }
+    set result [dict create]
+    foreach name $columns {
+        dict set result $name $table($name)
+    }
+    return $result
+}
+
+proc values {} {
+    set values [dict create release 20e-6 logic_v 1.2 supply_v 3.3]
+    foreach charge {2 5 10 20 30 40 50} index {1 2 3 4 5 6 7} {
+        dict set values inject_$index [expr {70e-6 + 10e-6 * ($index - 1)}]
+        dict set values charge_$index $charge
+    }
+    return $values
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+set good [channel::figures [record] [values]]
+
+test channel-gain {the slope of the peaks is the gain in mV/fC} -body {
+    near [dict get $good gain_mv_fc] 19.84 0.1
+} -result 1
+
+test channel-tpeak {the peaking time is taken from the injection to the peak} -body {
+    near [dict get $good tpeak_ns] 249 3
+} -result 1
+
+test channel-inl {a linear channel shows a small nonlinearity} -body {
+    expr {[dict get $good inl_pct] < 0.1}
+} -result 1
+
+test channel-undershoot {the undershoot after the largest pulse is its tail at its deepest} -body {
+    near [dict get $good undershoot_pct] 0.54 0.05
+} -result 1
+
+test channel-calibration {calibration time runs from release to done rising} -body {
+    list [format %.2f [dict get $good cal_time_us]] [dict get $good code] [dict get $good err]
+} -result {42.00 13 0}
+
+test channel-power {power is both supplies over the idle window} -body {
+    format %.3f [dict get $good power_mw]
+} -result 2.982
+
+test channel-slower {a slower shaper reads a longer peaking time} -body {
+    near [dict get [channel::figures [record peaking 300e-9] [values]] tpeak_ns] 299 3
+} -result 1
+
+test channel-inverted {an inverted output gives no gain, not the same gain} -body {
+    expr {abs([dict get [channel::figures [record polarity -1] [values]] gain_mv_fc]) < 1}
+} -result 1
+
+test channel-done-falls {done that only falls gives no calibration time} -body {
+    dict get [channel::figures [record done_edge fall] [values]] cal_time_us
+} -result nan
+
+test channel-constant-loss {a loss of 10 mV on every pulse shows in the nonlinearity} -body {
+    expr {[dict get [channel::figures [record loss_mv 10] [values]] inl_pct] > 0.5}
+} -result 1
+
+test channel-no-20fc {without a 20 fC pulse there is no peaking time, and it fails} -body {
+    set values [values]
+    dict set values charge_4 25
+    channel::figures [record] $values
+} -returnCodes error -match glob -result {*20 fC*}
+
+test channel-no-column {a record without the csa level fails} -body {
+    set table [record]
+    dict unset table vcsa
+    channel::figures $table [values]
+} -returnCodes error -match glob -result {*no column 'vcsa'*}
+
+test channel-no-release {a log without the release time fails} -body {
+    channel::figures [record] [dict remove [values] release]
+} -returnCodes error -match glob -result {*release*}
+
+test channel-missing-folder {a folder without a record fails} -body {
+    channel::main /nonexistent
+} -returnCodes error -match glob -result {*no table*}
+
+cleanupTests

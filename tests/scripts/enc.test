@@ -1,0 +1,79 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. .. scripts enc.tcl]
+
+# a filter whose lag grows by 3 degrees a code and crosses 90 degrees at a given code
+proc filter {crossing code} {
+    expr {90.0 + 3.0 * ($code - $crossing)}
+}
+
+test lag-quarter {a quarter period behind reads 90 degrees} -body {
+    format %.1f [enc::lag_degrees 0.0 [expr {-acos(-1) / 2}]]
+} -result 90.0
+
+test lag-inverted {an inverting section reads the same lag} -body {
+    format %.1f [enc::lag_degrees [expr {acos(-1)}] [expr {acos(-1) / 2}]]
+} -result 90.0
+
+test lag-lead {a lead reads negative} -body {
+    format %.1f [enc::lag_degrees 0.0 0.5]
+} -result -28.6
+
+test search-low {a crossing at 13.4 ends on the code below it} -body {
+    enc::search {filter 13.4}
+} -result 13
+
+test search-high {a crossing at 13.9 also ends on 13, which the half unit rounds} -body {
+    enc::search {filter 13.9}
+} -result 13
+
+test search-ends {crossings beyond the bank end at 0 and 31} -body {
+    list [enc::search {filter -5}] [enc::search {filter 40}]
+} -result {0 31}
+
+test search-garbled {a trial that gives no number fails} -body {
+    enc::search {apply {{code} {return none}}}
+} -returnCodes error -match glob -result {*not a phase*}
+
+proc gates {code half} {
+    set volts [dict create]
+    foreach name {b4 b3 b2 b1 b0 bh} level [list {*}[split [format %05b $code] {}] $half] {
+        dict set volts $name [expr {$level ? 3.3 : 0.0}]
+        dict set volts ${name}n [expr {$level ? 0.0 : 3.3}]
+    }
+    return $volts
+}
+
+test gates-match {gates that hold the code pass} -body {
+    enc::gates_match 13 1 [gates 13 1] 3.3
+} -result 1
+
+test gates-other-code {gates of another code fail} -body {
+    list [enc::gates_match 13 1 [gates 12 1] 3.3] [enc::gates_match 13 1 [gates 13 0] 3.3] [enc::gates_match 0 1 [gates 13 1] 3.3]
+} -result {0 0 0}
+
+test gates-zero {gates all at zero, as with no logic, fail} -body {
+    set volts [dict create]
+    foreach name {b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn} {
+        dict set volts $name 0.0
+    }
+    enc::gates_match 13 1 $volts 3.3
+} -result 0
+
+test gates-missing {a missing line fails} -body {
+    enc::gates_match 13 1 [dict remove [gates 13 1] b2n] 3.3
+} -returnCodes error -match glob -result {*b2n*}
+
+test electrons-known {1 mV of noise against 100 mV for 20 fC} -body {
+    format %.1f [enc::electrons 1e-3 0.1 20.0]
+} -result 1248.3
+
+test electrons-double {twice the peak halves the charge} -body {
+    format %.1f [enc::electrons 1e-3 0.2 20.0]
+} -result 624.2
+
+test electrons-no-peak {a negative peak fails} -body {
+    enc::electrons 1e-3 -0.1 20.0
+} -returnCodes error -match glob -result {*no positive peak*}
+
+cleanupTests

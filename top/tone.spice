@@ -1,0 +1,1 @@
+.param ftone=2.7meg
