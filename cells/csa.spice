@@ -5,6 +5,8 @@ xm_ib ib ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2  $ vdd-1.07 V at 10 uA
 xm_nref cascode_gate ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 xm_cascode_diode cascode_gate cascode_gate nbias vss sg13_hv_nmos w=2u l=2u  $ stacked on nbias, sets the fold node near 1.3 V
 xm_nbias nbias nbias vss vss sg13_hv_nmos w=2u l=2u
+xc_ib ib vdd cap_cmim w=26u l=26u  $ 1 pF, out couples into the load and cascode gates and would leave a slow tail
+xc_cascode_gate cascode_gate vss cap_cmim w=26u l=26u
 xm_load_ref load_gate nbias vss vss sg13_hv_nmos w=2u l=2u
 xm_load_diode load_gate load_gate vdd vdd sg13_hv_pmos w=2u l=0.5u
 

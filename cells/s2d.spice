@@ -1,4 +1,4 @@
-.subckt s2d in outp outn vcm ib vdd vss ldegen=78u
+.subckt s2d in outp outn vcm ib vdd vss ldegen=62u
 
 * bias
 xm_ib ib ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2

@@ -1,0 +1,28 @@
+.subckt crbank in out b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vdd vss
+
+* fixed part
+xc0 in out cap_cmim w=2.5u l=2.5u m=40
+
+* switched units
+xc4 in p4 cap_cmim w=2.5u l=2.5u m=16
+xc3 in p3 cap_cmim w=2.5u l=2.5u m=8
+xc2 in p2 cap_cmim w=2.5u l=2.5u m=4
+xc1 in p1 cap_cmim w=2.5u l=2.5u m=2
+xc0u in p0 cap_cmim w=2.5u l=2.5u
+xch in ph cap_cmim w=2.5u l=1.25u
+
+* complementary series switches
+* the plates carry the whole s2d swing around vcm, so each switch is a full transmission gate
+xn4 p4 b4 out vss sg13_hv_nmos w=4u l=0.5u
+xp4 p4 b4n out vdd sg13_hv_pmos w=8u l=0.5u
+xn3 p3 b3 out vss sg13_hv_nmos w=2u l=0.5u
+xp3 p3 b3n out vdd sg13_hv_pmos w=4u l=0.5u
+xn2 p2 b2 out vss sg13_hv_nmos w=1u l=0.5u
+xp2 p2 b2n out vdd sg13_hv_pmos w=2u l=0.5u
+xn1 p1 b1 out vss sg13_hv_nmos w=0.5u l=0.5u
+xp1 p1 b1n out vdd sg13_hv_pmos w=1u l=0.5u
+xn0 p0 b0 out vss sg13_hv_nmos w=0.5u l=0.5u
+xp0 p0 b0n out vdd sg13_hv_pmos w=1u l=0.5u
+xnh ph bh out vss sg13_hv_nmos w=0.5u l=0.5u
+xph ph bhn out vdd sg13_hv_pmos w=1u l=0.5u
+.ends
