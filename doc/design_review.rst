@@ -26,7 +26,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - Every bank has a half unit that is off during the trials and on afterwards, so the result
        is the nearest code.
      - Icarus bench of cal_fsm with the crossing at 0.1, 0.5 and 0.9 of a step in both
-       directions (``make logic-test``): RUN_R1_LOGIC. Channel bench at ss_hot: RUN_R1_CHANNEL.
+       directions (``make logic-test``): run, 126 passed. Channel bench at ss_hot: not yet run.
    * - R2
      - With mobility falling as T^-1.69 and a PTAT V_DS, ff_cold needs code 30.5 to 33.6, past
        the end of the bank.
@@ -34,7 +34,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - V_DS is servoed so that a replica triode device's g_m equals an rppd conductance. C0 and
        Cu are sized from simulated g_m/C at ss_hot and ff_cold, tt near code 13.
      - Bench gmc at all five corners (row gmc_code, code 2 to 29); the channel bench prints the
-       code: RUN_R2.
+       code: not yet run.
    * - R3
      - The loop tunes biq2 only. The csa rise, s2d and buffer poles and the injection edge add
        a lag of 10 ns or more that the loop never sees.
@@ -42,47 +42,47 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - The shaper and the tone are scaled so that the whole channel peaks at 250 ns at tt. The
        csa rise is held to 10 ns at ss_cold and the lag spread has its own budget line.
      - csa_loop prints rise_ns at all five corners (row csa_rise); channel bench tpeak at every
-       corner: RUN_R3.
+       corner: not yet run.
    * - R4
      - At 240 uA the shaper's 26 triode cells give 240 to 390 e- alone, and the total passes
        400 e- at tt.
      - A
      - s2d gain of 2 halves the shaper's share, most shaper current goes to the cr load and the
        biq1 input, and the shaper may take up to 400 uA.
-     - Bench enc at every corner: RUN_R4.
+     - Bench enc at every corner: not yet run.
    * - R5
      - Without common-mode feedback a cr node offset of about 8 mV reaches 60 mV at each biq2
        output, and a DC-coupled limiter stops toggling in 2 to 38 % of parts.
      - A
      - s2d gain of 2, a headroom rule with 3 sigma offset, both limiter inputs AC-coupled alike.
      - 20-sample mismatch operating point at ss_cold with every shaper node's offset and the
-       limiter inputs, then calibration and a 50 fC pulse on the worst sample: RUN_R5.
+       limiter inputs, then calibration and a 50 fC pulse on the worst sample: not yet run.
    * - R6
      - Off bank switches whose plates return to 0 V turn on under the negative half of a large
        pulse, so the off units clamp and the 50 fC peak compresses.
      - A
      - The switched plates return to a decoupled reference of about 0.8 V.
      - Channel bench at ff_hot with 50 fC, every off switch's gate-source voltage below 0 V:
-       RUN_R6.
+       not yet run.
    * - R7
      - With no tone every decision is the same, so the search ends at 0 or 31 with done high and
        nothing else wrong.
      - B
      - A search that ends at code 0 or 31 sets err and restores the code held before it.
-     - Icarus bench with the decision stuck high and stuck low: RUN_R7_LOGIC. Channel runs of
-       cal_req with no tone and with a 5 mV tone: RUN_R7_CHANNEL.
+     - Icarus bench with the decision stuck high and stuck low: not yet run. Channel runs of
+       cal_req with no tone and with a 5 mV tone: not yet run.
    * - R8
      - A feedback element slow enough for linearity charges the 6.5 pF input node from 1.6 to
        2.3 V away in about 1 ms, so the first pulses meet a saturated csa.
      - A
      - A switch across the feedback capacitor is closed while rst_n is low.
      - Channel bench prints the csa level before each pulse, and the 5 fC pulse must have its
-       nominal gain: RUN_R8.
+       nominal gain: not yet run.
    * - R9
      - A pulse train at 8 us spacing piles up 68 fC under the 50 fC pulse.
      - B
      - The feedback element drains a 50 fC pulse to 1 % in 10 us, pulses are 10 us apart.
-     - Channel bench prints the csa level before each pulse at ss_cold: RUN_R9_CHANNEL. Model
+     - Channel bench prints the csa level before each pulse at ss_cold: not yet run. Model
        run at 10 us and 60 us spacing: not yet run (no model exists).
    * - R10
      - ngspice solves a fresh operating point for .noise, where d_cosim's outputs are zero, so the
@@ -91,21 +91,21 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - The enc bench finds the quadrature code by an .ac search at the tone and sets it with DC
        sources on the level-shifter inputs.
      - Bench enc reads the bank switch gates at the noise operating point and fails unless they
-       hold its code: RUN_R10.
+       hold its code: not yet run.
    * - R11
      - With the tone at full g_m0 each biq2 carries about 100 mV of tone and the residue needs
        0.28 % matching per transconductor.
      - A
      - Tone input g_m0/4, A_V devices hold V_DS to 0.7 %, buffer CMRR 50 dB, a residue budget.
      - Bench residue on 20 mismatch samples; buffer_cmrr at every corner (row buffer_cmrr):
-       RUN_R11.
+       not yet run.
    * - R12
      - The 5.4 MHz detector product left after the filter, sampled at random phase, is worth
        about 0.2 % of peaking time and had no budget line.
      - C
      - Its own line in the peaking-time budget.
      - Logic-level model run of the search with the ripple: not yet run (no model exists).
-       Channel bench: RUN_R12.
+       Channel bench: not yet run.
    * - S1
      - A 50 fC pulse during a search leaves about 20 mV at the summer beside 40 mV of tone with
        4 % side mismatch, which can shift the phase by 1.7 % of peaking time.
@@ -118,7 +118,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        above the 0.5 degree budget, and the tpeak row runs without mismatch.
      - A
      - A least detector slope in mV per degree set from the 3 sigma offsets.
-     - Bench phase_det prints slope_mv_deg: RUN_S2. Fixed-seed mismatch run from summer to
+     - Bench phase_det prints slope_mv_deg: not yet run. Fixed-seed mismatch run from summer to
        comparator: not yet run.
    * - S3
      - The start-up figure passes when the bias never starts, since its leakage current is
@@ -126,7 +126,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - t_start_us is measured against the operating current of a started bias at that corner,
        and the measure fails when that current is never reached.
-     - Bench startup: RUN_S3.
+     - Bench startup: not yet run.
    * - S4
      - A constant charge loss on every pulse shifts the fitted line and hides 1.1 % of
        nonlinearity when 0 fC is not a point of the fit.
@@ -134,16 +134,16 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - The point (0 fC, 0 mV) enters the fit and the largest distance, and a 2 fC pulse is
        added.
      - Channel bench (2 fC to 50 fC with the origin); tcltest case nonlinearity-offset:
-       RUN_S4.
+       not yet run.
    * - S5
      - cr banks are series capacitors at signal level, so NMOS switches to 0.8 V turn off on a
        +0.5 V step at 3.0 V.
      - A
      - Complementary series switches in the cr banks sized for the full s2d swing at 3.0 V.
-     - Bench shaper at ss_cold with fast passives: RUN_S5.
+     - Bench shaper at ss_cold with fast passives: not yet run.
    * - S6
      - The g_m servo loop has no stability check, and ringing on V_DS would move g_m on every
        section together.
      - A
      - A loop-gain bench of the servo with all its V_DS loads and a phase-margin row.
-     - Bench bias_loop at every corner (row bias_pm): RUN_S6.
+     - Bench bias_loop at every corner (row bias_pm): not yet run.
