@@ -24,7 +24,7 @@ Figures are from the schematic, at tt (3.3 V, 27 C).
 
 | Row | Limit | Figure at tt | Run |
 |---|---|---|---|
-| csa loop phase margin, 5 pF | 60 deg min | 88.8 deg | `signoff sim signoff/vilcor.toml csa_loop --corner tt`, schematic |
+| csa loop phase margin, 5 pF | 60 deg min | 88.8 deg | `signoff sim signoff/vilcor.toml csa_loop --corner tt`, schematic; the loop gain is the product of two driven copies of the csa, which only approximates it |
 | csa 10 to 90 % rise | 10 ns max (budget) | 7.35 ns | same run, schematic |
 | csa gain, 20 fC | 5 mV/fC | 4.72 mV/fC | same run, schematic |
 | calibration search, decisions from a source | 42 us | 42.3 us | benches/fsm_cosim.sp at tt, schematic with the RTL in d_cosim |
