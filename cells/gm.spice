@@ -5,9 +5,15 @@ xm1 x in1 vss vss sg13_hv_nmos w={w1} l=4u  $ g_m = k' (w1/l) V_DS, 4 um for mat
 xm2 x in2 vss vss sg13_hv_nmos w={w2} l=4u
 
 * regulated cascode
-xm3 out gate x vss sg13_hv_nmos w={2*(w1+w2)} l=0.5u  $ low 1/g_m at x against the triode conductance
-xm4 gate x vtune vtune sg13_hv_pmos w=4u l=3u  $ A_V, 12 um^2 holds V_DS within 0.7 % (1 sigma)
-xm5 gate vn vss vss sg13_hv_nmos w=1u l=8u  $ 1 uA load, long so its mismatch is divided by the A_V gain
+xm3 out gate x vss sg13_hv_nmos w={4*(w1+w2)} l=0.5u  $ near weak inversion, high g_m keeps x quiet against the triode conductance
+xm4 drive x vtune vtune sg13_hv_pmos w=8u l=1.5u  $ A_V, 12 um^2 holds V_DS within 0.7 % (1 sigma), wide for loop gain at the tone
+xm5 drive vn vss vss sg13_hv_nmos w=2u l=8u  $ 2 uA, A_V's 1 uA and the shift current
+
+* level shift
+* A fixed 1 uA through the resistor holds the cascode gate 0.3 V above the A_V drain, so A_V
+* keeps 0.25 to 0.5 V of source-drain voltage over the corners instead of a difference of thresholds.
+xm8 gate vp vdd vdd sg13_hv_pmos w=1.7u l=4u  $ 1 uA
+xr_shift gate drive vss rhigh w=0.5u l=110u b=0  $ 300 kohm, balances the A_V margin when hot against the sink margin when cold
 
 * output source
 xm6 out vp vdd vdd sg13_hv_pmos w={12*(w1+w2)} l=4u  $ current scales with input width, 4 um for matching
