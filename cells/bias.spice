@@ -27,15 +27,29 @@ xcc error vss cap_cmim w=30u l=30u  $ dominant pole of the servo
 * v_ds drive
 xfollow vdd error vtune vss sg13_hv_nmos w=20u l=1u
 xnfollow vtune vn vss vss sg13_hv_nmos w=4u l=8u
-xctune vtune vss cap_cmim w=15u l=15u
+xctune vtune vss cap_cmim w=36u l=36u  $ 2 pF
+
+* line decoupling
+xcvp vp vdd cap_cmim w=36u l=36u  $ 2 pF
+xcvn vn vss cap_cmim w=26u l=26u  $ 1 pF
 
 * bank reference
-xpbank vbank vp vdd vdd sg13_hv_pmos w=3.4u l=4u
-xnbank vbank vbank vss vss sg13_hv_nmos w=2u l=2u  $ about 0.8 V at 2 uA
-xcbank vbank vss cap_cmim w=30u l=30u
+* Every on bank unit returns its integrating current through vbank, so the line is driven by a
+* follower and decoupled, to keep the tone that those currents carry off the integrator nodes.
+xpbank bank_gate vp vdd vdd sg13_hv_pmos w=3.4u l=4u  $ 2 uA
+xnbank_shift bank_gate bank_gate bank_ref vss sg13_hv_nmos w=2u l=1u  $ the follower's v_gs at its density
+xnbank bank_ref bank_ref vss vss sg13_hv_nmos w=2u l=2u  $ about 0.8 V at 2 uA
+xcbank_gate bank_gate vss cap_cmim w=20u l=20u
+xnbank_follow vdd bank_gate vbank vss sg13_hv_nmos w=10u l=1u  $ 10 uA, a few kohm at the tone
+xnbank_sink vbank sink vss vss sg13_hv_nmos w=4.7u l=4u  $ one ib unit
+xcbank vbank vss cap_cmim w=58u l=58u  $ 5 pF
 
 * 10 uA sinks
-xncsa ib_csa sink vss vss sg13_hv_nmos w=4.7u l=4u
+* The csa's sink has its own filtered gate, so that nothing the other blocks put on the bias
+* lines reaches the csa input multiplied.
+xrcsa sink sink_csa vss rhigh w=0.5u l=184u b=0  $ 500 kohm
+xccsa sink_csa vss cap_cmim w=58u l=58u  $ 5 pF, 64 kHz corner
+xncsa ib_csa sink_csa vss vss sg13_hv_nmos w=4.7u l=4u
 xns2d ib_s2d sink vss vss sg13_hv_nmos w=4.7u l=4u
 xnbuf ib_buf sink vss vss sg13_hv_nmos w=4.7u l=4u
 xndet ib_det sink vss vss sg13_hv_nmos w=4.7u l=4u
