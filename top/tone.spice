@@ -1,1 +1,1 @@
-.param ftone=2.7meg
+.param ftone=2.6meg
