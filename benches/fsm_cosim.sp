@@ -23,9 +23,10 @@ rcode2 code_in2 0 50
 rcode1 code_in1 0 50
 rcode0 code_in0 0 50
 
-* decisions 1 0 1 0 1, changed halfway between the reading edges, give code 21
+* decisions 1 0 1 1 0, changed halfway between the reading edges, give code 22, which a
+* reversed bit order would read as 13
 vdecision decisionsource 0 pwl(0 {vddd} 19.5u {vddd} 19.502u 0 27.5u 0 27.502u {vddd}
-+ 35.5u {vddd} 35.502u 0 43.5u 0 43.502u {vddd})
++ 43.5u {vddd} 43.502u 0)
 rdecision decisionsource decision 50
 
 xfsm clk rst_n cal_req manual code_in4 code_in3 code_in2 code_in1 code_in0 decision
