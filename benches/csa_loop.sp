@@ -40,8 +40,21 @@ iinject_b 0 out_b dc 0 ac 1
 xcsa_b in_b out_b hold_off holdb_off ib_b vdd 0 csa
 xload_b out_b 0 cap_cmim w=6u l=6u
 
+* start-up copy: supply ramped over 10 us, hold released at 20 us, judged against copy t
+vramp ramp_source 0 pwl(0 0 10u {vdd})
+rramp ramp_source vdd_s 1
+xbias_s vcm_s vbank_s vp_s vn_s vtune_s ib_s vdd_s vdd_s vdd_s vdd_s vdd_s 0 bias
+vhold_s hold_s_source 0 pwl(0 0 10u {vdd} 20u {vdd} 20.002u 0)
+vholdb_s holdb_s_source 0 pwl(0 0 20u 0 20.002u {vdd})
+rhold_s hold_s_source hold_s 100
+rholdb_s holdb_s_source holdb_s 100
+cdet_s in_s 0 5p
+ileak_s in_s 0 1n
+xcsa_s in_s out_s hold_s holdb_s ib_s vdd_s 0 csa
+xload_s out_s 0 cap_cmim w=6u l=6u
+
 .control
-save in_a out_a in_b out_b out_t in_t
+save in_a out_a in_b out_b out_t in_t out_s vdd vdd_s xcsa_t.sink_gate xcsa_s.sink_gate xcsa_t.load_gate xcsa_s.load_gate xcsa_t.cascode_gate xcsa_s.cascode_gate xcsa_t.nbias xcsa_s.nbias xcsa_s.sink_bias xcsa_s.load_bias xcsa_s.cascode_bias
 ac dec 40 10 10g
 let loop = -(out_a/in_a)*(in_b/out_b)
 let loop_db = db(loop)
@@ -52,7 +65,7 @@ let pm_deg = 180 + crossover_phase
 meas ac loop_dc_db find loop_db at=1e3
 print pm_deg crossover_hz loop_dc_db
 
-tran 0.2n 26u 0 20n
+tran 0.2n 30u 0 20n
 meas tran out_dc find v(out_t) at=2.99u
 meas tran in_dc find v(in_t) at=2.99u
 meas tran top_20 max v(out_t) from=3u to=3.2u
@@ -67,5 +80,40 @@ meas tran top_50 max v(out_t) from=15u to=15.2u
 meas tran left_50 find v(out_t) at=25.005u
 let drain_pct = 100*(left_50 - base_50)/(top_50 - base_50)
 print out_dc in_dc rise_ns step_mv drain_pct
+
+* start-up: gate error as a share of its drive, at reset release and after it.
+* the unfiltered nbias line shows how much of the error the filters inherit
+let line_error = 100*abs(v(xcsa_s.nbias) - v(xcsa_t.nbias))/v(xcsa_t.nbias)
+meas tran line_release_pct find line_error at=20u
+let sink_error = 100*abs(v(xcsa_s.sink_gate) - v(xcsa_t.sink_gate))/v(xcsa_t.sink_gate)
+let load_error = 100*abs((v(vdd_s) - v(xcsa_s.load_gate)) - (v(vdd) - v(xcsa_t.load_gate)))/(v(vdd) - v(xcsa_t.load_gate))
+let cascode_error = 100*abs(v(xcsa_s.cascode_gate) - v(xcsa_t.cascode_gate))/v(xcsa_t.cascode_gate)
+meas tran sink_release_pct find sink_error at=20u
+meas tran load_release_pct find load_error at=20u
+meas tran cascode_release_pct find cascode_error at=20u
+meas tran sink_after_pct max sink_error from=20u to=30u
+meas tran load_after_pct max load_error from=20u to=30u
+meas tran cascode_after_pct max cascode_error from=20u to=30u
+let errors = vector(3)
+let errors[0] = sink_after_pct
+let errors[1] = load_after_pct
+let errors[2] = cascode_after_pct
+let settle_pct = maximum(errors)
+meas tran start_out find v(out_s) at=30u
+meas tran rest_out find v(out_t) at=30u
+let start_out_mv = 1000*(start_out - rest_out)
+let tracking = vector(3)
+meas tran gate_before find v(xcsa_s.sink_gate) at=19.99u
+meas tran diode_before find v(xcsa_s.sink_bias) at=19.99u
+let tracking[0] = 100*abs(gate_before - diode_before)/diode_before
+meas tran gate_before find v(xcsa_s.load_gate) at=19.99u
+meas tran diode_before find v(xcsa_s.load_bias) at=19.99u
+meas tran supply_before find v(vdd_s) at=19.99u
+let tracking[1] = 100*abs(gate_before - diode_before)/(supply_before - diode_before)
+meas tran gate_before find v(xcsa_s.cascode_gate) at=19.99u
+meas tran diode_before find v(xcsa_s.cascode_bias) at=19.99u
+let tracking[2] = 100*abs(gate_before - diode_before)/diode_before
+let track_pct = maximum(tracking)
+print line_release_pct track_pct settle_pct start_out_mv
 .endc
 .end

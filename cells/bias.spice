@@ -45,11 +45,8 @@ xnbank_sink vbank sink vss vss sg13_hv_nmos w=4.7u l=4u  $ one ib unit
 xcbank vbank vss cap_cmim w=58u l=58u  $ 5 pF
 
 * 10 uA sinks
-* The csa's sink has its own filtered gate, so that nothing the other blocks put on the bias
-* lines reaches the csa input multiplied.
-xrcsa sink sink_csa vss rhigh w=0.5u l=184u b=0  $ 500 kohm
-xccsa sink_csa vss cap_cmim w=58u l=58u  $ 5 pF, 64 kHz corner
-xncsa ib_csa sink_csa vss vss sg13_hv_nmos w=4.7u l=4u
+* The csa filters its own bias gates, so its line is left fast here for the start-up.
+xncsa ib_csa sink vss vss sg13_hv_nmos w=4.7u l=4u
 xns2d ib_s2d sink vss vss sg13_hv_nmos w=4.7u l=4u
 xnbuf ib_buf sink vss vss sg13_hv_nmos w=4.7u l=4u
 xndet ib_det sink vss vss sg13_hv_nmos w=4.7u l=4u

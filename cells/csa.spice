@@ -2,17 +2,39 @@
 
 * bias
 xm_ib ib ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2  $ vdd-1.07 V at 10 uA
-xm_nref cascode_gate ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2
-xm_cascode_diode cascode_gate cascode_gate nbias vss sg13_hv_nmos w=2u l=2u  $ stacked on nbias, sets the fold node near 1.3 V
+xm_nref cascode_bias ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2
+xm_cascode_diode cascode_bias cascode_bias nbias vss sg13_hv_nmos w=2u l=2u  $ stacked on nbias, sets the fold node near 1.3 V
 xm_nbias nbias nbias vss vss sg13_hv_nmos w=2u l=2u
-xc_ib ib vdd cap_cmim w=26u l=26u  $ 1 pF, out couples into the load and cascode gates and would leave a slow tail
-xc_cascode_gate cascode_gate vss cap_cmim w=26u l=26u
-xm_load_ref load_gate nbias vss vss sg13_hv_nmos w=2u l=2u
-xm_load_diode load_gate load_gate vdd vdd sg13_hv_pmos w=2u l=0.5u
+xc_ib ib vdd cap_cmim w=26u l=26u  $ 1 pF, keeps out coupling off the diode line
+xm_load_ref load_bias nbias vss vss sg13_hv_nmos w=2u l=2u
+xm_load_diode load_bias load_bias vdd vdd sg13_hv_pmos w=2u l=0.5u
+xm_sink_ref sink_bias ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2  $ own branch, nbias also sets the fold level and the replica
+xm_sink_diode sink_bias sink_bias sink_diode_source vss sg13_hv_nmos w=2u l=2u  $ one unit of xm_sink
+xr_sink_diode sink_diode_source vss vss rppd w=0.5u l=95.2u b=0  $ 49.5 kohm, 33 units of the sink's degeneration
+
+* bias filters
+* the mirrors multiply their diodes' noise by 33 and 8, so each mirror gate sits behind 8 Mohm.
+* the corners are 5, 6.6 and 20 kHz, and the resistors' own noise stays near 1 % of the shaped noise
+xr_sink sink_bias sink_gate vss rhigh w=0.5u l=2940u b=0  $ 8 Mohm
+xc_sink sink_gate vss cap_cmim w=51.6u l=51.6u  $ 4 pF, degeneration cuts the gate's weight by 3.2
+xr_load load_bias load_gate vss rhigh w=0.5u l=2940u b=0
+xc_load load_gate vdd cap_cmim w=44.7u l=44.7u  $ 3 pF, the load has a quarter of the sink's gm
+xr_cascode cascode_bias cascode_gate vss rhigh w=0.5u l=2940u b=0
+xc_cascode_gate cascode_gate vss cap_cmim w=26u l=26u  $ 1 pF, the fold node is driven only through its capacitance
+
+* fast start
+* the switches short the filters while hold is high, so the gates follow their diodes within a
+* microsecond and leave reset at the line's value. the filters then hold any error in the
+* ib line for tens of microseconds, so that line must be settled when hold falls
+xm_sink_start_n sink_bias hold sink_gate vss sg13_hv_nmos w=1u l=0.5u  $ both polarities, the sink line sits near mid-supply
+xm_sink_start_p sink_bias holdb sink_gate vdd sg13_hv_pmos w=1u l=0.5u
+xm_load_start load_bias holdb load_gate vdd sg13_hv_pmos w=1u l=0.5u
+xm_cascode_start cascode_bias holdb cascode_gate vdd sg13_hv_pmos w=1u l=0.5u
 
 * input and folded cascode
 xm_input fold in vdd vdd sg13_hv_pmos w=1200u l=0.5u ng=120  $ 250 uA, gm/id 17, cgg near 1.4 pF for a 5 pF detector
-xm_sink fold nbias vss vss sg13_hv_nmos w=66u l=2u ng=6  $ 330 uA, long and overdriven to keep its noise low
+xm_sink fold sink_gate sink_source vss sg13_hv_nmos w=66u l=2u ng=6  $ 330 uA, long and overdriven to keep its noise low
+xr_sink_source sink_source vss vss rppd w=6u l=34.6u b=0  $ 1.5 kohm, 0.5 V, gm*r of 2.2 leaves the resistor's 4kT/R as most of the sink noise
 xm_cascode out cascode_gate fold vss sg13_hv_nmos w=40u l=0.5u ng=4  $ 80 uA in weak inversion, low fold impedance limits the input miller capacitance
 xm_load out load_gate vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4  $ 80 uA, short to keep the output capacitance low
 

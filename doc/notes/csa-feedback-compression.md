@@ -16,3 +16,5 @@ pulses lose more charge before the peak.
 
 Not found yet. A long deep-triode PMOS with its gate at vss slowed the loop to 11 MHz. The item
 stands in signoff/pending as csa_feedback_linearity.
+
+The feedback device is also the csa's second noise source (72 uV of 204 uV from 300 kHz to 5 MHz at tt in benches/csa_noise.sp, about 98 e-), so a fix that lowers its resistance costs ENC.
