@@ -39,7 +39,7 @@ op
 let shaper_rest_mv = 1000*(v(xdut.shp) - v(xdut.vcm))
 let shaper_offset_mv = 1000*(v(xdut.shp) - v(xdut.shn))
 print shaper_rest_mv shaper_offset_mv
-ac lin 1 2.6meg 2.6meg
+ac lin 1 2.72meg 2.72meg
 let tone_diff_mv = 1000*mag(v(xdut.shp)-v(xdut.shn))
 let tone_out_diff_mv = 1000*mag(v(outp)-v(outn))
 let tone_shaper_mv = 1000*mag(v(xdut.shp))

@@ -1,8 +1,8 @@
 .subckt biq1 in out b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vp vn vtune vbank vdd vss
 
 * first integrator
-xin a in in vp vn vtune vdd vss gm w1=1.66u w2=1.66u  $ dc gain 2.5, sets the channel gain
-xloss a a inverse vp vn vtune vdd vss gm w1=1.14u w2=0.5u l2=10.5u  $ feedback g of a 0.19 um device, kept 0.5 um wide
+xin a in in vp vn vtune vdd vss gm w1=1.73u w2=1.73u  $ dc gain 2.5, sets the channel gain
+xloss a a inverse vp vn vtune vdd vss gm w1=1.14u w2=0.5u l2=21u  $ feedback g of a 0.19 um device, kept 0.5 um wide
 xca a b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vbank vss bank
 
 * second integrator

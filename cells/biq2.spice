@@ -1,7 +1,7 @@
 .subckt biq2 in tone out b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vp vn vtune vbank vdd vss
 
 * first integrator with tone input
-xin a in tone vp vn vtune vdd vss gm w1=3.27u w2=1.08u  $ tone device sized so that the summer and its replica carry equal tone
+xin a in tone vp vn vtune vdd vss gm w1=3.27u w2=0.88u  $ tone device sized so that the summer and its replica carry equal tone
 xloss a a inverse vp vn vtune vdd vss gm w1=0.96u w2=0.86u
 xca a b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vbank vss bank
 

@@ -4,7 +4,7 @@
 * Miller amplifier whose output is tied back to the gate of its own pair, so the gain of
 * each side is T/(1+T) with no ratio to match, and a common-mode input leaves the
 * outputs equally. The tone's differential residue is the mismatch of the two closed-loop
-* gains at 2.6 MHz, about (f/f_u) times the relative gm1/Cc mismatch.
+* gains at 2.72 MHz, about (f/f_u) times the relative gm1/Cc mismatch.
 
 * bias: the bias cell's ib_buf line sinks 10 uA from this diode
 xm_ib ib ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2

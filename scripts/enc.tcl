@@ -64,6 +64,83 @@ proc enc::electrons {noise_volts peak_volts charge_fc} {
     return [expr {$noise_volts / ($peak_volts / ($charge_fc / $electron_fc))}]
 }
 
+# integrated output noise of each device from ngspice's noise2 listing (onoise_total_NAME = volts),
+# without the parts (NAME_flicker, NAME_id, ...) that a device's own total already holds
+proc enc::device_noise {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*onoise_total_(\S+)\s*=\s*(\S+)\s*$} $line -> name word]} {
+            continue
+        }
+        if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $word]} {
+            error "enc: the noise listing gives '$word' for $name, not a noise voltage"
+        }
+        dict set found $name $word
+    }
+    if {[dict size $found] == 0} {
+        error "enc: the noise listing names no device"
+    }
+    set devices [dict create]
+    dict for {name volts} $found {
+        set part 0
+        set cut [string length $name]
+        while {[set cut [string last _ $name [expr {$cut - 1}]]] > 0} {
+            if {[dict exists $found [string range $name 0 [expr {$cut - 1}]]]} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} {
+            dict set devices $name $volts
+        }
+    }
+    return $devices
+}
+
+# the block of a device: the instance below the channel top (n.xdut.xcsa.xm_input... reads csa),
+# and the detector for the leakage diode of the bench
+proc enc::block_of {device} {
+    set fields [split $device .]
+    if {[lindex $fields 0] eq "n"} {
+        set fields [lrange $fields 1 end]
+    }
+    if {[llength $fields] >= 2 && [lindex $fields 0] eq "xdut"} {
+        return [string range [lindex $fields 1] 1 end]
+    }
+    return detector
+}
+
+# shares of the noise power by the lines of the ENC budget, each in electrons: input, the rest of
+# the csa (its feedback and bias devices), the detector's leakage, and everything after the csa
+proc enc::budget_lines {devices enc} {
+    set total 0.0
+    dict for {name volts} $devices {
+        set total [expr {$total + $volts * $volts}]
+    }
+    if {$total <= 0} {
+        error "enc: the devices carry no noise"
+    }
+    set power [dict create input 0.0 csa 0.0 leakage 0.0 after 0.0]
+    dict for {name volts} $devices {
+        set block [block_of $name]
+        if {$block eq "csa" && [string match *.xm_input.* $name]} {
+            set line input
+        } elseif {$block eq "csa"} {
+            set line csa
+        } elseif {$block eq "detector"} {
+            set line leakage
+        } else {
+            set line after
+        }
+        dict set power $line [expr {[dict get $power $line] + $volts * $volts}]
+    }
+    set lines [dict create]
+    dict for {line value} $power {
+        dict set lines $line [expr {$enc * sqrt($value / $total)}]
+    }
+    return $lines
+}
+
 # decks
 
 proc enc::circuit {root code half {test "dc 0 ac 1"} {tone "dc 0 ac 0"}} {
@@ -115,10 +192,9 @@ proc enc::run {name lines} {
 
 proc enc::lag_at {root code} {
     set lines [circuit $root $code 0 "dc 0" "dc 0 ac 0.05"]
-    lappend lines ".control" \
-        "ac lin 2 \{ftone/100\} \{ftone\}" \
+    lappend lines ".ac lin 3 \{ftone/100\} \{ftone\}" ".control" "run" \
         "let phase = vp(xdut.sum) - vp(xdut.sumref)" \
-        "let phase_low = phase\[0\]" "let phase_tone = phase\[1\]" \
+        "let phase_low = phase\[0\]" "let phase_tone = phase\[2\]" \
         "print phase_low" "print phase_tone" ".endc"
     set values [run trial_$code $lines]
     foreach key {phase_low phase_tone} {
@@ -144,7 +220,7 @@ proc enc::main {root} {
         lassign $probe name - node
         lappend lines "let $name = $node" "print $name"
     }
-    lappend lines "noise v(outp,outn) vtest dec 20 1k 500meg" "setplot noise2" "print onoise_total" ".endc"
+    lappend lines "noise v(outp,outn) vtest dec 20 1k 500meg 1" "setplot noise2" "print all" ".endc"
     set values [run noise $lines]
     set volts [dict create]
     foreach name {b4 b3 b2 b1 b0 bh} {
@@ -164,17 +240,32 @@ proc enc::main {root} {
     # peak of a 20 fC pulse at the same code
     set lines [circuit $root $code 1 "pwl(0 0 1u 0 1.005u -0.2)"]
     lappend lines ".tran 1n 3u 0 2n" \
-        ".meas tran base avg v(outp,outn) from=0.6u to=0.95u" \
-        ".meas tran top max v(outp,outn) from=1u to=2.5u" \
+        ".meas tran base avg par('v(outp)-v(outn)') from=0.6u to=0.95u" \
+        ".meas tran top max par('v(outp)-v(outn)') from=1u to=2.5u" \
         ".meas tran height param='top-base'"
     set pulse [run pulse $lines]
     if {![dict exists $pulse height]} {
         error "enc: the pulse run found no peak"
     }
     set enc [electrons [dict get $values onoise_total] [dict get $pulse height] 20.0]
+    set stream [open [file join $::env(SIGNOFF_DIR) noise.log] r]
+    set devices [device_noise [read $stream]]
+    close $stream
     puts "code = $code"
     puts [format "noise_uv = %.6g" [expr {1e6 * [dict get $values onoise_total]}]]
     puts [format "peak_mv_20 = %.6g" [expr {1e3 * [dict get $pulse height]}]]
+
+    # budget lines and the largest devices, in electrons
+    set lines [budget_lines $devices $enc]
+    foreach line {input csa leakage after} budget {212 100 100 180} {
+        puts [format "enc_%s_e = %.4g" $line [dict get $lines $line]]
+        puts [format "budget_%s_e = %d" $line $budget]
+    }
+    set ranked [lsort -real -decreasing -stride 2 -index 1 $devices]
+    set total [expr {[dict get $values onoise_total] ** 2}]
+    foreach {name volts} [lrange $ranked 0 19] {
+        puts [format "share %-60s %6.2f %%  %6.1f e-" $name [expr {100.0 * $volts * $volts / $total}] [expr {$enc * $volts / sqrt($total)}]]
+    }
     puts [format "enc_e = %.6g" $enc]
 }
 

@@ -1,1 +1,1 @@
-.param ftone=2.6meg
+.param ftone=2.72meg

@@ -76,4 +76,43 @@ test electrons-no-peak {a negative peak fails} -body {
     enc::electrons 1e-3 -0.1 20.0
 } -returnCodes error -match glob -result {*no positive peak*}
 
+set listing {
+onoise_total = 5.0e-04
+onoise_total_dleak = 3.0e-04
+onoise_total_dleak_id = 3.0e-04
+onoise_total_n.xdut.xcsa.xm_input.nsg13_hv_pmos = 3.0e-04
+onoise_total_n.xdut.xcsa.xm_input.nsg13_hv_pmos_flicker = 2.0e-04
+onoise_total_n.xdut.xcsa.xm_input.nsg13_hv_pmos_id = 2.2e-04
+onoise_total_n.xdut.xcrp.xload.xm1.nsg13_hv_nmos = 2.0e-04
+onoise_total_n.xdut.xcsa.xm_load.nsg13_hv_pmos = 1.0e-04
+}
+
+test devices-parts {device totals stay, their parts go} -body {
+    lsort [dict keys [enc::device_noise $listing]]
+} -result {dleak n.xdut.xcrp.xload.xm1.nsg13_hv_nmos n.xdut.xcsa.xm_input.nsg13_hv_pmos n.xdut.xcsa.xm_load.nsg13_hv_pmos}
+
+test devices-none {a listing with no device fails} -body {
+    enc::device_noise "onoise_total = 1e-4\n"
+} -returnCodes error -match glob -result {*names no device*}
+
+test devices-garbled {a device with a word for its noise fails} -body {
+    enc::device_noise "onoise_total_dleak = nan\n"
+} -returnCodes error -match glob -result {*not a noise voltage*}
+
+test blocks {blocks from instance names} -body {
+    list [enc::block_of n.xdut.xcsa.xm_input.nsg13_hv_pmos] [enc::block_of n.xdut.xcore.xbiqp.xin.xm1.nsg13_hv_nmos] [enc::block_of dleak]
+} -result {csa core detector}
+
+test budget-lines {shares of 1000 e- by the power of each line} -body {
+    set lines [enc::budget_lines [enc::device_noise $listing] 1000.0]
+    lmap line {input csa leakage after} {format %.1f [dict get $lines $line]}
+} -result {625.5 208.5 625.5 417.0}
+
+test budget-lines-order {the same devices listed in the other order give the same lines} -body {
+    set devices [dict create n.xdut.xcsa.xm_load.nsg13_hv_pmos 1.0e-04 n.xdut.xcrp.xload.xm1.nsg13_hv_nmos 2.0e-04 \
+        n.xdut.xcsa.xm_input.nsg13_hv_pmos 3.0e-04 dleak 3.0e-04]
+    set lines [enc::budget_lines $devices 1000.0]
+    lmap line {input csa leakage after} {format %.1f [dict get $lines $line]}
+} -result {625.5 208.5 625.5 417.0}
+
 cleanupTests

@@ -1,0 +1,56 @@
+Bias start-up: supply ramps of 1 us and 1 ms, reference current within 5 % of its final value
+.option method=gear reltol=1e-4
+
+* fast and slow ramps, each on its own bias cell, each ib line into a block's diode
+vfast fast_source 0 pwl(0 0 1u {vdd})
+rfast fast_source vdd_fast 1
+vslow slow_source 0 pwl(0 0 1m {vdd})
+rslow slow_source vdd_slow 1
+
+xbias_fast vcm_f vbank_f vp_f vn_f vtune_f ibf1 ibf2 ibf3 ibf4 ibf5 vdd_fast 0 bias
+xdf1 ibf1 ibf1 vdd_fast vdd_fast sg13_hv_pmos w=8u l=2u ng=2
+xdf2 ibf2 ibf2 vdd_fast vdd_fast sg13_hv_pmos w=8u l=2u ng=2
+xdf3 ibf3 ibf3 vdd_fast vdd_fast sg13_hv_pmos w=8u l=2u ng=2
+xdf4 ibf4 ibf4 vdd_fast vdd_fast sg13_hv_pmos w=8u l=2u ng=2
+xdf5 ibf5 ibf5 vdd_fast vdd_fast sg13_hv_pmos w=8u l=2u ng=2
+xloadf outf vcm_f vcm_f vp_f vn_f vtune_f vdd_fast 0 gm w1=1u w2=1u
+xcf outf 0 cap_cmim w=20u l=20u
+
+xbias_slow vcm_s vbank_s vp_s vn_s vtune_s ibs1 ibs2 ibs3 ibs4 ibs5 vdd_slow 0 bias
+xds1 ibs1 ibs1 vdd_slow vdd_slow sg13_hv_pmos w=8u l=2u ng=2
+xds2 ibs2 ibs2 vdd_slow vdd_slow sg13_hv_pmos w=8u l=2u ng=2
+xds3 ibs3 ibs3 vdd_slow vdd_slow sg13_hv_pmos w=8u l=2u ng=2
+xds4 ibs4 ibs4 vdd_slow vdd_slow sg13_hv_pmos w=8u l=2u ng=2
+xds5 ibs5 ibs5 vdd_slow vdd_slow sg13_hv_pmos w=8u l=2u ng=2
+xloads outs vcm_s vcm_s vp_s vn_s vtune_s vdd_slow 0 gm w1=1u w2=1u
+xcs outs 0 cap_cmim w=20u l=20u
+
+.control
+save vdd_fast vdd_slow vp_f vp_s vtune_f vtune_s vcm_f vcm_s
+tran 20n 1.1m 0 500n
+* the reference current is v(vp)/r of its rppd, so its settling is that of v(vp)
+meas tran final_f find v(vp_f) at=1.09m
+meas tran final_s find v(vp_s) at=1.09m
+meas tran tune_final_f find v(vtune_f) at=1.09m
+meas tran tune_final_s find v(vtune_s) at=1.09m
+meas tran supply_final find v(vdd_slow) at=1.09m
+let level = 0.9*supply_final
+meas tran t90_f when v(vdd_fast)=$&level rise=1
+meas tran t90_s when v(vdd_slow)=$&level rise=1
+let error_f = abs(v(vp_f)/final_f - 1)
+let error_s = abs(v(vp_s)/final_s - 1)
+meas tran settle_f when error_f=0.05 fall=last
+meas tran settle_s when error_s=0.05 fall=last
+let t_fast_us = (settle_f - t90_f)*1e6
+let t_slow_us = (settle_s - t90_s)*1e6
+let t_start_us = t_fast_us
+if t_slow_us > t_fast_us
+  let t_start_us = t_slow_us
+end
+* a reference that never conducts leaves vp near vss; count it as never started
+if final_f < 1 or final_s < 1
+  let t_start_us = 1e6
+end
+print t_fast_us t_slow_us t_start_us final_f final_s tune_final_f tune_final_s
+.endc
+.end
