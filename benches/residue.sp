@@ -39,6 +39,11 @@ coutn outn 0 1p
 cdecision decision 0 10f
 
 .ac lin 1 {ftone} {ftone}
-.meas ac residue_v find vm(outp,outn) at={ftone}
-.meas ac residue_mv param='residue_v*1000'
+
+.control
+run
+let residue_mv = 1000*mag(v(outp)-v(outn))
+let shaper_diff_mv = 1000*mag(v(xdut.shp)-v(xdut.shn))
+print residue_mv shaper_diff_mv
+.endc
 .end

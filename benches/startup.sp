@@ -16,6 +16,18 @@ xdf5 ibf5 ibf5 vdd_fast vdd_fast sg13_hv_pmos w=8u l=2u ng=2
 xloadf outf vcm_f vcm_f vp_f vn_f vtune_f vdd_fast 0 gm w1=1u w2=1u
 xcf outf 0 cap_cmim w=20u l=20u
 
+* a third cell on a steady supply gives the operating point that the ramps must reach
+vsteady steady_source 0 {vdd}
+rsteady steady_source vdd_steady 1
+xbias_steady vcm_r vbank_r vp_r vn_r vtune_r ibr1 ibr2 ibr3 ibr4 ibr5 vdd_steady 0 bias
+xdr1 ibr1 ibr1 vdd_steady vdd_steady sg13_hv_pmos w=8u l=2u ng=2
+xdr2 ibr2 ibr2 vdd_steady vdd_steady sg13_hv_pmos w=8u l=2u ng=2
+xdr3 ibr3 ibr3 vdd_steady vdd_steady sg13_hv_pmos w=8u l=2u ng=2
+xdr4 ibr4 ibr4 vdd_steady vdd_steady sg13_hv_pmos w=8u l=2u ng=2
+xdr5 ibr5 ibr5 vdd_steady vdd_steady sg13_hv_pmos w=8u l=2u ng=2
+xloadr outr vcm_r vcm_r vp_r vn_r vtune_r vdd_steady 0 gm w1=1u w2=1u
+xcr outr 0 cap_cmim w=20u l=20u
+
 xbias_slow vcm_s vbank_s vp_s vn_s vtune_s ibs1 ibs2 ibs3 ibs4 ibs5 vdd_slow 0 bias
 xds1 ibs1 ibs1 vdd_slow vdd_slow sg13_hv_pmos w=8u l=2u ng=2
 xds2 ibs2 ibs2 vdd_slow vdd_slow sg13_hv_pmos w=8u l=2u ng=2
@@ -26,11 +38,14 @@ xloads outs vcm_s vcm_s vp_s vn_s vtune_s vdd_slow 0 gm w1=1u w2=1u
 xcs outs 0 cap_cmim w=20u l=20u
 
 .control
-save vdd_fast vdd_slow vp_f vp_s vtune_f vtune_s vcm_f vcm_s
+save vdd_fast vdd_slow vp_f vp_s vp_r vtune_f vtune_s vcm_f vcm_s
 tran 20n 1.1m 0 500n
-* the reference current is v(vp)/r of its rppd, so its settling is that of v(vp)
-meas tran final_f find v(vp_f) at=1.09m
-meas tran final_s find v(vp_s) at=1.09m
+* the reference current is v(vp)/r of its rppd, so its settling is that of v(vp); the final
+* value is the steady cell's, so that a ramp which never starts never settles
+meas tran final_f find v(vp_r) at=1.09m
+meas tran final_s find v(vp_r) at=1.09m
+meas tran reached_f find v(vp_f) at=1.09m
+meas tran reached_s find v(vp_s) at=1.09m
 meas tran tune_final_f find v(vtune_f) at=1.09m
 meas tran tune_final_s find v(vtune_s) at=1.09m
 meas tran supply_final find v(vdd_slow) at=1.09m
@@ -47,8 +62,8 @@ let t_start_us = t_fast_us
 if t_slow_us > t_fast_us
   let t_start_us = t_slow_us
 end
-* a reference that never conducts leaves vp near vss; count it as never started
-if final_f < 1 or final_s < 1
+* a ramp that ends away from the operating point has not started
+if abs(reached_f/final_f - 1) > 0.05 or abs(reached_s/final_s - 1) > 0.05
   let t_start_us = 1e6
 end
 print t_fast_us t_slow_us t_start_us final_f final_s tune_final_f tune_final_s

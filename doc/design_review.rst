@@ -147,3 +147,69 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - A loop-gain bench of the servo with all its V_DS loads and a phase-margin row.
      - Bench bias_loop at every corner (row bias_pm): not yet run.
+   * - C1
+     - The csa's sink and load are mirrored 33:1 and 8:1 from unfiltered diodes, so their noise
+       reaches the fold node multiplied: 963 uV from 300 kHz to 5 MHz at tt against 216 uV with
+       quiet bias gates.
+     - A
+     - The sink, load and cascode gates sit behind 8 Mohm rhigh into MIM (5 to 20 kHz), each
+       resistor shorted while hold is high so that the csa starts in time, and the sink has its
+       own degenerated diode branch.
+     - Bench csa_noise at tt: run, 203.5 uV and 277 e- for the csa alone through an ideal
+       shaper. Bench enc lists the csa's bias devices: run at tt.
+   * - C2
+     - The tone's DC return on vcm spreads the tone over vbank, vtune, vp and the csa's bias,
+       8.5 mV of it differential at the shaper outputs at tt.
+     - A
+     - A quiet tone return of its own, vbank from a follower with 5 pF, decoupled vp, vn and
+       vtune, the replica summer's second input on vcm, the csa's bias filtered in the csa.
+     - Row tone_nominal (bench tone, .ac, no mismatch) at every corner; bench residue.
+   * - C3
+     - A_V drives the cascode gate directly and keeps 0.10 V from source to drain, so it sits in
+       triode and V_DS spreads by 9 % between cells.
+     - B
+     - A fixed current through a resistor lifts the cascode gate 0.3 V above the A_V drain, and
+       a capacitor at the drain sets the loop's crossover.
+     - Bench gm_loop at every corner, rows gm_pm and vds_spread.
+   * - C4
+     - The detector's systematic offset is 5 to 10 degrees, because the Gilbert cell treats its
+       ports differently and the two limiters see 6.4 and 41.5 mV.
+     - A
+     - Identical limiter paths, a Gilbert stage made of two cells with swapped ports, equal tone
+       at both limiters by sizing the biq2 tone input.
+     - Bench phase_det on the real bias with the channel's amplitudes, row detector_offset at
+       every corner.
+   * - C5
+     - The reference limiter's lift takes its pair out of saturation at ff_hot.
+     - A
+     - No lift: both limiters share one load level.
+     - Bench phase_det at ff_hot.
+   * - C6
+     - The comparator's offset was estimated at 4 mV (1 sigma) from the latch pairs.
+     - C
+     - None needed: 10 mismatch samples fit about 1 mV (1 sigma).
+     - Mismatch run of summer, detector and comparator together: not yet run.
+   * - C7
+     - The csa's feedback element compresses about 3 % from 20 to 50 fC at tt.
+     - A
+     - Not mended yet.
+     - Row inl at every corner with 0 fC in the fit.
+   * - C8
+     - The bias reference is a PMOS diode into rppd, so every current follows the supply
+       (8.77, 10.07 and 11.44 uA at 3.0, 3.3 and 3.6 V) and the reference settles only as the
+       supply does.
+     - C
+     - Not mended yet. Every row is measured at 3.0 and 3.6 V through the corners.
+     - Row startup at every corner; bench channel with a supply step: not yet run.
+   * - C9
+     - level_up draws 3.6 uA static at tt in both states.
+     - C
+     - Not mended yet.
+     - Bench level_up at every corner: not yet run.
+   * - C10
+     - Block benches ran their blocks on ideal bias and other amplitudes than the channel gives,
+       the shaper on one side, and the cosim bench on a code that reads the same reversed.
+     - B
+     - Block benches on the real bias cell with the channel's levels and loads, the shaper
+       judged on both sides in the channel decks, and the cosim bench on code 22.
+     - The benches themselves: benches/fsm_cosim.sp lands on code 22 at tt (run).

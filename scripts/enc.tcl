@@ -64,21 +64,94 @@ proc enc::electrons {noise_volts peak_volts charge_fc} {
     return [expr {$noise_volts / ($peak_volts / ($charge_fc / $electron_fc))}]
 }
 
-# integrated output noise of each device from ngspice's noise2 listing (onoise_total_NAME = volts),
-# without the parts (NAME_flicker, NAME_id, ...) that a device's own total already holds
-proc enc::device_noise {text} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*onoise_total_(\S+)\s*=\s*(\S+)\s*$} $line -> name word]} {
+# the spectra of an ngspice ascii raw file, as a dict of vector name to its list of values;
+# the scale (frequency) is kept under its own name
+proc enc::read_raw {path} {
+    if {![file readable $path]} {
+        error "enc: no noise spectra at $path"
+    }
+    set stream [open $path r]
+    set lines [split [read $stream] \n]
+    close $stream
+    set count ""
+    set points ""
+    set names {}
+    set at 0
+    foreach line $lines {
+        incr at
+        if {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} {
             continue
         }
-        if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $word]} {
-            error "enc: the noise listing gives '$word' for $name, not a noise voltage"
+        if {[regexp {^No\. Points:\s*(\d+)} $line -> points]} {
+            continue
         }
-        dict set found $name $word
+        if {$line eq "Variables:"} {
+            foreach entry [lrange $lines $at [expr {$at + $count - 1}]] {
+                lappend names [lindex $entry 1]
+            }
+            continue
+        }
+        if {$line eq "Values:"} {
+            break
+        }
+    }
+    if {$count eq "" || $points eq "" || [llength $names] != $count || $at >= [llength $lines]} {
+        error "enc: $path is not an ascii raw file with a header"
+    }
+    set numbers {}
+    foreach line [lrange $lines $at end] {
+        set words [split [string trim $line] " \t"]
+        if {[llength $words] == 0 || [lindex $words 0] eq ""} {
+            continue
+        }
+        set word [lindex $words end]
+        if {![string is double -strict $word]} {
+            error "enc: '$word' in $path is not a number"
+        }
+        lappend numbers $word
+    }
+    if {[llength $numbers] != $count * $points} {
+        error "enc: $path holds [llength $numbers] values, not $count vectors of $points points"
+    }
+    set spectra [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        set column {}
+        for {set point 0} {$point < $points} {incr point} {
+            lappend column [lindex $numbers [expr {$point * $count + $index}]]
+        }
+        dict set spectra [lindex $names $index] $column
+    }
+    return $spectra
+}
+
+# rms of a noise density over frequency, by the trapezoid rule on its square
+proc enc::integrate {frequencies densities} {
+    set total 0.0
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
+            d0 [lrange $densities 0 end-1] d1 [lrange $densities 1 end] {
+        if {$f1 <= $f0} {
+            error "enc: the frequencies do not rise ($f0, $f1)"
+        }
+        set total [expr {$total + 0.5 * ($d0 * $d0 + $d1 * $d1) * ($f1 - $f0)}]
+    }
+    return [expr {sqrt($total)}]
+}
+
+# integrated output noise of each device, without the parts (NAME_flicker, NAME_id, ...) that a
+# device's own vector already holds
+proc enc::device_noise {spectra} {
+    if {![dict exists $spectra frequency]} {
+        error "enc: the noise spectra have no frequency"
+    }
+    set frequencies [dict get $spectra frequency]
+    set found [dict create]
+    dict for {name densities} $spectra {
+        if {[regexp {^onoise_(.+)$} $name -> device] && $device ne "spectrum"} {
+            dict set found $device [integrate $frequencies $densities]
+        }
     }
     if {[dict size $found] == 0} {
-        error "enc: the noise listing names no device"
+        error "enc: the noise spectra name no device"
     }
     set devices [dict create]
     dict for {name volts} $found {
@@ -220,7 +293,8 @@ proc enc::main {root} {
         lassign $probe name - node
         lappend lines "let $name = $node" "print $name"
     }
-    lappend lines "noise v(outp,outn) vtest dec 20 1k 500meg 1" "setplot noise2" "print all" ".endc"
+    lappend lines "noise v(outp,outn) vtest dec 20 1k 500meg 1" "setplot noise1" "set filetype=ascii" \
+        "write [file join $::env(SIGNOFF_DIR) noise.raw] all" "setplot noise2" "print onoise_total" ".endc"
     set values [run noise $lines]
     set volts [dict create]
     foreach name {b4 b3 b2 b1 b0 bh} {
@@ -248,9 +322,9 @@ proc enc::main {root} {
         error "enc: the pulse run found no peak"
     }
     set enc [electrons [dict get $values onoise_total] [dict get $pulse height] 20.0]
-    set stream [open [file join $::env(SIGNOFF_DIR) noise.log] r]
-    set devices [device_noise [read $stream]]
-    close $stream
+    set spectra [read_raw [file join $::env(SIGNOFF_DIR) noise.raw]]
+    set devices [device_noise $spectra]
+    set summed [integrate [dict get $spectra frequency] [dict get $spectra onoise_spectrum]]
     puts "code = $code"
     puts [format "noise_uv = %.6g" [expr {1e6 * [dict get $values onoise_total]}]]
     puts [format "peak_mv_20 = %.6g" [expr {1e3 * [dict get $pulse height]}]]
@@ -262,7 +336,8 @@ proc enc::main {root} {
         puts [format "budget_%s_e = %d" $line $budget]
     }
     set ranked [lsort -real -decreasing -stride 2 -index 1 $devices]
-    set total [expr {[dict get $values onoise_total] ** 2}]
+    set total [expr {$summed ** 2}]
+    puts [format "noise_summed_uv = %.6g" [expr {1e6 * $summed}]]
     foreach {name volts} [lrange $ranked 0 19] {
         puts [format "share %-60s %6.2f %%  %6.1f e-" $name [expr {100.0 * $volts * $volts / $total}] [expr {$enc * $volts / sqrt($total)}]]
     }

@@ -76,35 +76,55 @@ test electrons-no-peak {a negative peak fails} -body {
     enc::electrons 1e-3 -0.1 20.0
 } -returnCodes error -match glob -result {*no positive peak*}
 
-set listing {
-onoise_total = 5.0e-04
-onoise_total_dleak = 3.0e-04
-onoise_total_dleak_id = 3.0e-04
-onoise_total_n.xdut.xcsa.xm_input.nsg13_hv_pmos = 3.0e-04
-onoise_total_n.xdut.xcsa.xm_input.nsg13_hv_pmos_flicker = 2.0e-04
-onoise_total_n.xdut.xcsa.xm_input.nsg13_hv_pmos_id = 2.2e-04
-onoise_total_n.xdut.xcrp.xload.xm1.nsg13_hv_nmos = 2.0e-04
-onoise_total_n.xdut.xcsa.xm_load.nsg13_hv_pmos = 1.0e-04
-}
+set cases [file join [file dirname [file normalize [info script]]] .. cases]
+
+test raw-read {three vectors of three points} -body {
+    set spectra [enc::read_raw [file join $cases noise_small.raw]]
+    list [lsort [dict keys $spectra]] [lmap f [dict get $spectra frequency] {format %.1f $f}]
+} -result {{frequency onoise_dleak onoise_dleak_id onoise_n.xdut.xcsa.xm_input.nsg13_hv_pmos onoise_n.xdut.xcsa.xm_input.nsg13_hv_pmos_flicker onoise_spectrum} {0.0 1.0 2.0}}
+
+test raw-short {a raw file that stops early fails} -body {
+    enc::read_raw [file join $cases noise_short.raw]
+} -returnCodes error -match glob -result {*not 6 vectors of 3 points*}
+
+test raw-garbled {a word among the values fails} -body {
+    enc::read_raw [file join $cases noise_garbled.raw]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test raw-missing {a missing raw file fails} -body {
+    enc::read_raw [file join $cases nothing.raw]
+} -returnCodes error -match glob -result {*no noise spectra*}
+
+test integrate-flat {1 V/rtHz flat from 0 to 2 Hz is sqrt(2) V} -body {
+    format %.4f [enc::integrate {0.0 1.0 2.0} {1.0 1.0 1.0}]
+} -result 1.4142
+
+test integrate-rising {a density rising from 0 to 2 over 1 Hz gives sqrt(2) V, not sqrt(4/3)} -body {
+    format %.4f [enc::integrate {0.0 1.0} {0.0 2.0}]
+} -result 1.4142
+
+test integrate-order {falling frequencies fail} -body {
+    enc::integrate {2.0 1.0} {1.0 1.0}
+} -returnCodes error -match glob -result {*do not rise*}
 
 test devices-parts {device totals stay, their parts go} -body {
-    lsort [dict keys [enc::device_noise $listing]]
-} -result {dleak n.xdut.xcrp.xload.xm1.nsg13_hv_nmos n.xdut.xcsa.xm_input.nsg13_hv_pmos n.xdut.xcsa.xm_load.nsg13_hv_pmos}
+    set devices [enc::device_noise [enc::read_raw [file join $cases noise_small.raw]]]
+    lmap name [lsort [dict keys $devices]] {list $name [format %.3f [dict get $devices $name]]}
+} -result {{dleak 2.828} {n.xdut.xcsa.xm_input.nsg13_hv_pmos 1.414}}
 
-test devices-none {a listing with no device fails} -body {
-    enc::device_noise "onoise_total = 1e-4\n"
-} -returnCodes error -match glob -result {*names no device*}
+test devices-none {spectra with no device fail} -body {
+    enc::device_noise [dict create frequency {0.0 1.0} onoise_spectrum {1.0 1.0}]
+} -returnCodes error -match glob -result {*name no device*}
 
-test devices-garbled {a device with a word for its noise fails} -body {
-    enc::device_noise "onoise_total_dleak = nan\n"
-} -returnCodes error -match glob -result {*not a noise voltage*}
+set listing [dict create n.xdut.xcsa.xm_input.nsg13_hv_pmos 3.0e-04 dleak 3.0e-04 \
+    n.xdut.xcrp.xload.xm1.nsg13_hv_nmos 2.0e-04 n.xdut.xcsa.xm_load.nsg13_hv_pmos 1.0e-04]
 
 test blocks {blocks from instance names} -body {
     list [enc::block_of n.xdut.xcsa.xm_input.nsg13_hv_pmos] [enc::block_of n.xdut.xcore.xbiqp.xin.xm1.nsg13_hv_nmos] [enc::block_of dleak]
 } -result {csa core detector}
 
 test budget-lines {shares of 1000 e- by the power of each line} -body {
-    set lines [enc::budget_lines [enc::device_noise $listing] 1000.0]
+    set lines [enc::budget_lines $listing 1000.0]
     lmap line {input csa leakage after} {format %.1f [dict get $lines $line]}
 } -result {625.5 208.5 625.5 417.0}
 
