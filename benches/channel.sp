@@ -1,7 +1,7 @@
 Vilcor channel: supply ramp, reset, calibration, then a train of pulses
 .include $ROOT/top/vilcor.spice
 .include $ROOT/top/tone.spice
-.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 itl4=50
+.option method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 itl4=50
 
 * schedule
 .param trel=20u tfirst=70u tgap=10u tstop=142u
@@ -18,9 +18,9 @@ rsup supply vdd 0.5
 vsupd supplyd 0 pwl(0 0 10u {vddd})
 rsupd supplyd vddd 0.5
 
-* detector: 5 pF, 1 nA of leakage with its shot noise (2qI over 10 ns samples)
+* detector: 5 pF, 1 nA of leakage with its shot noise (2qI over 50 ns samples, 10 MHz wide)
 cdet in 0 5p
-ileak in 0 dc 1n trrandom(2 10n 0 0.126n 1n)
+ileak in 0 dc 1n trrandom(2 50n 0 0.0566n 1n)
 
 * charge injection, electrons, through a test capacitor
 vinj injsource 0 pwl(0 0 't1-edge/2' 0 't1+edge/2' {v1} 't2-edge/2' {v1} 't2+edge/2' {v2}

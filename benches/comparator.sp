@@ -8,14 +8,11 @@ rsupply supply vdd 1
 vlogic logic 0 {vddd}
 rlogic logic vddd 1
 
-* 10 uA sink for ib, fed from its own supply
-vbench bench 0 {vdd}
-iref bench reference 10u
-xmref reference reference 0 0 sg13_hv_nmos w=4u l=4u
-xmsink ib reference 0 0 sg13_hv_nmos w=4u l=4u
+* the bias cell's ib_cmp line
+xbias vcm vbank vp vn vtune vdd vdd vdd vdd ib vdd 0 bias
 
-* inputs at the detector's common mode through its 400k filter resistors
-vcommon common 0 0.45
+* inputs at the detector's common mode (2 uA into 160k) through its 400k filter resistors
+vcommon common 0 0.32
 vdiff plus common pwl(0 1m 4.6u 1m 4.7u -1m)
 rplus plus inp 400k
 rminus common inn 400k
