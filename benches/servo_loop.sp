@@ -6,37 +6,33 @@ rsup supply vdd 0.5
 vsupd supplyd 0 {vddd}
 rsupd supplyd vddd 0.5
 
-* two copies of the channel at code 13 and half
+* the channel at code 13 and half
 vhigh highsource 0 {vddd}
 rhigh highsource high 50
 rlow low 0 50
 rstrobe strobe 0 50
 rhold hold 0 50
-cdet_a in_a 0 5p
-ileak_a in_a 0 1n
-rtone_a tone_a 0 1k
-xa in_a tone_a outp_a outn_a low high high low high high strobe hold decision_a vdd vddd 0 analog
-coutp_a outp_a 0 1p
-coutn_a outn_a 0 1p
-cdet_b in_b 0 5p
-ileak_b in_b 0 1n
-rtone_b tone_b 0 1k
-xb in_b tone_b outp_b outn_b low high high low high high strobe hold decision_b vdd vddd 0 analog
-coutp_b outp_b 0 1p
-coutn_b outn_b 0 1p
+cdet in 0 5p
+ileak in 0 1n
+rtone tone 0 1k
+xa in tone outp outn low high high low high high strobe hold decision vdd vddd 0 analog
+coutp outp 0 1p
+coutn outn 0 1p
 
-* Blackman's impedance at vtune: copy a closes the servo, copy b holds its error node at the
-* DC point, so that Z_b / Z_a = 1 + T.
-iinject_a 0 xa.vtune dc 0 ac 1
-iinject_b 0 xb.vtune dc 0 ac 1
-chold xb.xbias.error 0 1
+* Blackman's impedance at vtune: the first sweep closes the servo, the second holds its error
+* node at the DC point through a large capacitor, so that Z_held / Z_closed = 1 + T.
+iinject 0 xa.vtune dc 0 ac 1
+chold xa.xbias.error hold_node 1
+rswitch hold_node 0 1e12
 
 .control
 op
 let vtune_v = v(xa.vtune)
 print vtune_v
 ac dec 40 10 100meg
-let loop = v(xb.vtune)/v(xa.vtune) - 1
+alter rswitch 1m
+ac dec 40 10 100meg
+let loop = ac2.v(xa.vtune)/ac1.v(xa.vtune) - 1
 let loop_db = db(loop)
 let loop_phase = cph(loop)*180/pi
 meas ac loop_dc_db find loop_db at=100
