@@ -1,7 +1,10 @@
 Vilcor channel: supply ramp, reset, calibration, then a train of pulses
 .include $ROOT/top/vilcor.spice
 .include $ROOT/top/tone.spice
-.option method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 itl4=50
+* The off bank plates and the filtered bias nodes float but for leakage, which at -40 C is so
+* small that every time step needs many Newton iterations. 1 Tohm from every node to ground
+* (a few pA) cut the ss_cold run from 6.5 to 1 minute for the first 12 us.
+.option method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 itl4=50 rshunt=1e12
 
 * schedule
 .param trel=20u tfirst=70u tgap=10u tstop=142u
