@@ -3,7 +3,8 @@ Design review
 
 The channel plan was reviewed twice before design work, against the specification and the
 kit's model cards, by hand calculation. The first review found R1 to R12 and the plan was fixed
-before any circuit was drawn. The second review found cases S1 to S6 in the fixed plan. Each
+before any circuit was drawn. The second review found cases S1 to S6 in the fixed plan, and a
+review of the first transistor cuts found C1 to C10, most of them in lines that blocks share. Each
 finding below has the test or run that covers it and whether that run has been made on the
 current circuits. A run that is listed as not yet run has not been made, and nothing is claimed
 for it.
@@ -26,30 +27,32 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - Every bank has a half unit that is off during the trials and on afterwards, so the result
        is the nearest code.
      - Icarus bench of cal_fsm with the crossing at 0.1, 0.5 and 0.9 of a step in both
-       directions (``make logic-test``): run, 126 passed. Channel bench at ss_hot: not yet run.
+       directions (``make logic-test``): run, 126 passed. Channel bench at ss_hot: run, code 1
+       and 255.3 ns (schematic).
    * - R2
      - With mobility falling as T^-1.69 and a PTAT V_DS, ff_cold needs code 30.5 to 33.6, past
        the end of the bank.
      - A
      - V_DS is servoed so that a replica triode device's g_m equals an rppd conductance. C0 and
        Cu are sized from simulated g_m/C at ss_hot and ff_cold, tt near code 13.
-     - Bench gmc at all five corners (row gmc_code, code 2 to 29); the channel bench prints the
-       code: not yet run.
+     - The channel bench prints the code (row code_range, 2 to 29): run at every corner, 1 at
+       ss_hot to 30 at ff_cold, so the bank is 1 to 2 codes short at each end. Open.
    * - R3
      - The loop tunes biq2 only. The csa rise, s2d and buffer poles and the injection edge add
        a lag of 10 ns or more that the loop never sees.
      - A
      - The shaper and the tone are scaled so that the whole channel peaks at 250 ns at tt. The
        csa rise is held to 10 ns at ss_cold and the lag spread has its own budget line.
-     - csa_loop prints rise_ns at all five corners (row csa_rise); channel bench tpeak at every
-       corner: not yet run.
+     - csa_loop prints rise_ns at all five corners (row csa_rise): run, 6.1 to 8.8 ns. Channel
+       bench tpeak at every corner: run, 246.1 to 255.3 ns after calibration (schematic).
    * - R4
      - At 240 uA the shaper's 26 triode cells give 240 to 390 e- alone, and the total passes
        400 e- at tt.
      - A
      - s2d gain of 2 halves the shaper's share, most shaper current goes to the cr load and the
        biq1 input, and the shaper may take up to 400 uA.
-     - Bench enc at every corner: not yet run.
+     - Bench enc at every corner: run, 766 to 1032 e-, of which 820 e- at tt comes after the
+       csa. Open (doc/notes/enc-shaper-noise.md).
    * - R5
      - Without common-mode feedback a cr node offset of about 8 mV reaches 60 mV at each biq2
        output, and a DC-coupled limiter stops toggling in 2 to 38 % of parts.
@@ -77,13 +80,15 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - A switch across the feedback capacitor is closed while rst_n is low.
      - Channel bench prints the csa level before each pulse, and the 5 fC pulse must have its
-       nominal gain: not yet run.
+       nominal gain: run at every corner, the level moves by less than 0.3 mV between pulses and
+       the 5 fC peak is 19.9 mV/fC at tt.
    * - R9
      - A pulse train at 8 us spacing piles up 68 fC under the 50 fC pulse.
      - B
      - The feedback element drains a 50 fC pulse to 1 % in 10 us, pulses are 10 us apart.
-     - Channel bench prints the csa level before each pulse at ss_cold: not yet run. Model
-       run at 10 us and 60 us spacing: not yet run (no model exists).
+     - Channel bench prints the csa level before each pulse at ss_cold: run, 2.2570 to
+       2.2573 V from the 2 fC to the 50 fC pulse. Model run at 10 us and 60 us spacing: not yet
+       run (no model exists).
    * - R10
      - ngspice solves a fresh operating point for .noise, where d_cosim's outputs are zero, so the
        shaper would be judged at code 0.
@@ -91,21 +96,21 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - The enc bench finds the quadrature code by an .ac search at the tone and sets it with DC
        sources on the level-shifter inputs.
      - Bench enc reads the bank switch gates at the noise operating point and fails unless they
-       hold its code: not yet run.
+       hold its code: run at every corner, the gates held the code.
    * - R11
      - With the tone at full g_m0 each biq2 carries about 100 mV of tone and the residue needs
        0.28 % matching per transconductor.
      - A
      - Tone input g_m0/4, A_V devices hold V_DS to 0.7 %, buffer CMRR 50 dB, a residue budget.
-     - Bench residue on 20 mismatch samples; buffer_cmrr at every corner (row buffer_cmrr):
-       not yet run.
+     - Bench residue on 20 mismatch samples: run at tt, worst 1.42 mV (schematic, no layout
+       yet). Row buffer_cmrr, 20 samples: run at every corner, worst 56.8 dB at ss_hot.
    * - R12
      - The 5.4 MHz detector product left after the filter, sampled at random phase, is worth
        about 0.2 % of peaking time and had no budget line.
      - C
      - Its own line in the peaking-time budget.
      - Logic-level model run of the search with the ripple: not yet run (no model exists).
-       Channel bench: not yet run.
+       Channel bench: run at every corner, within the tpeak row.
    * - S1
      - A 50 fC pulse during a search leaves about 20 mV at the summer beside 40 mV of tone with
        4 % side mismatch, which can shift the phase by 1.7 % of peaking time.
@@ -126,15 +131,17 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - t_start_us is measured against the operating current of a started bias at that corner,
        and the measure fails when that current is never reached.
-     - Bench startup: not yet run.
+     - Bench startup: run at every corner against a third bias cell on a steady supply. The
+       fast ramp settles in 0.05 us, the 1 ms ramp in 61 to 66 us, because the reference follows
+       the supply (C8). Open.
    * - S4
      - A constant charge loss on every pulse shifts the fitted line and hides 1.1 % of
        nonlinearity when 0 fC is not a point of the fit.
      - A
      - The point (0 fC, 0 mV) enters the fit and the largest distance, and a 2 fC pulse is
        added.
-     - Channel bench (2 fC to 50 fC with the origin); tcltest case nonlinearity-offset:
-       not yet run.
+     - Channel bench (2 fC to 50 fC with the origin): run at every corner, inl 0.55 to 2.59 %.
+       Tcltest case nonlinearity-offset: run.
    * - S5
      - cr banks are series capacitors at signal level, so NMOS switches to 0.8 V turn off on a
        +0.5 V step at 3.0 V.
@@ -146,7 +153,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        section together.
      - A
      - A loop-gain bench of the servo with all its V_DS loads and a phase-margin row.
-     - Bench bias_loop at every corner (row bias_pm): not yet run.
+     - Bench servo_loop at every corner (row servo_pm): run, 94 to 115 degrees.
    * - C1
      - The csa's sink and load are mirrored 33:1 and 8:1 from unfiltered diodes, so their noise
        reaches the fold node multiplied: 963 uV from 300 kHz to 5 MHz at tt against 216 uV with
@@ -163,14 +170,16 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - A quiet tone return of its own, vbank from a follower with 5 pF, decoupled vp, vn and
        vtune, the replica summer's second input on vcm, the csa's bias filtered in the csa.
-     - Row tone_nominal (bench tone, .ac, no mismatch) at every corner; bench residue.
+     - Row tone_nominal (bench tone, .ac, no mismatch): run at every corner, 0.03 to 0.09 mV.
+       Bench residue: run at tt, 20 samples, worst 1.42 mV.
    * - C3
      - A_V drives the cascode gate directly and keeps 0.10 V from source to drain, so it sits in
        triode and V_DS spreads by 9 % between cells.
      - B
      - A fixed current through a resistor lifts the cascode gate 0.3 V above the A_V drain, and
        a capacitor at the drain sets the loop's crossover.
-     - Bench gm_loop at every corner, rows gm_pm and vds_spread.
+     - Bench gm_loop at every corner, rows gm_pm and vds_spread: run, 53.9 to 69.1 degrees and
+       at most 0.03 %.
    * - C4
      - The detector's systematic offset is 5 to 10 degrees, because the Gilbert cell treats its
        ports differently and the two limiters see 6.4 and 41.5 mV.
@@ -193,14 +202,16 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - The csa's feedback element compresses about 3 % from 20 to 50 fC at tt.
      - A
      - Not mended yet.
-     - Row inl at every corner with 0 fC in the fit.
+     - Row inl at every corner with 0 fC in the fit: run, 0.97 % at tt and 2.59 % at ff_hot.
+       Open.
    * - C8
      - The bias reference is a PMOS diode into rppd, so every current follows the supply
        (8.77, 10.07 and 11.44 uA at 3.0, 3.3 and 3.6 V) and the reference settles only as the
        supply does.
      - C
      - Not mended yet. Every row is measured at 3.0 and 3.6 V through the corners.
-     - Row startup at every corner; bench channel with a supply step: not yet run.
+     - Row startup at every corner: run, 61 to 66 us. Channel bench with a supply step: not yet
+       run.
    * - C9
      - level_up draws 3.6 uA static at tt in both states.
      - C

@@ -13,6 +13,7 @@ The input widths were set from an assumed 6.8 uS/um of triode g_m. The narrow tr
 
 ## Fix
 
-Not done yet. The plan is to measure each gm cell's g and rest level, set the input widths from
-those figures, and then cut C0 and Cu by about 6 %. The item stands in signoff/pending as
-shaper_scaling.
+The rest levels came from the narrow triode fingers (doc/notes/shaper-dc-balance.md). With the
+fingers near the replica's width, the banks' unit capacitor was cut from 2.5 to 2.23 um a side
+and biq1's input raised to a DC gain of 2.6. The channel deck then peaks at 250.4 ns after
+calibration at tt, on code 13, with 18.94 mV/fC (channel bench, schematic).
