@@ -222,6 +222,8 @@ proc enc::circuit {root code half {test "dc 0 ac 1"} {tone "dc 0 ac 0"}} {
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
         ".include \"$root/top/analog.spice\"" \
         ".include \"$root/top/tone.spice\"" \
+        "* floating bank plates stall the operating point when cold; 1 Tohm to ground settles it" \
+        ".option rshunt=1e12" \
         "vsup supply 0 {vdd}" "rsup supply vdd 0.5" \
         "vsupd supplyd 0 {vddd}" "rsupd supplyd vddd 0.5" \
         "cdet in 0 5p" \
