@@ -1,15 +1,15 @@
 .subckt bank top b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vbank vss
 
 * fixed part
-xc0 top vss cap_cmim w=2.23u l=2.23u m=40  $ c0 of 40 units keeps one step within 2.5 %
+xc0 top vss cap_cmim w=2.58u l=2.58u m=26  $ 26 units: ss_hot to ff_cold within codes 2 to 29, one step within 3 %
 
 * switched units
-xc4 top p4 cap_cmim w=2.23u l=2.23u m=16
-xc3 top p3 cap_cmim w=2.23u l=2.23u m=8
-xc2 top p2 cap_cmim w=2.23u l=2.23u m=4
-xc1 top p1 cap_cmim w=2.23u l=2.23u m=2
-xc0u top p0 cap_cmim w=2.23u l=2.23u
-xch top ph cap_cmim w=2.23u l=1.115u
+xc4 top p4 cap_cmim w=2.58u l=2.58u m=16
+xc3 top p3 cap_cmim w=2.58u l=2.58u m=8
+xc2 top p2 cap_cmim w=2.58u l=2.58u m=4
+xc1 top p1 cap_cmim w=2.58u l=2.58u m=2
+xc0u top p0 cap_cmim w=2.58u l=2.58u
+xch top ph cap_cmim w=2.58u l=1.29u
 
 * plate switches to vbank
 xs4 p4 b4 vbank vss sg13_hv_nmos w=2u l=0.5u  $ r c phase at the tone far below 0.3 degree

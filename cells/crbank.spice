@@ -1,15 +1,15 @@
 .subckt crbank in out b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vdd vss
 
 * fixed part
-xc0 in out cap_cmim w=2.23u l=2.23u m=40
+xc0 in out cap_cmim w=2.58u l=2.58u m=26  $ as the bank's fixed part
 
 * switched units
-xc4 in p4 cap_cmim w=2.23u l=2.23u m=16
-xc3 in p3 cap_cmim w=2.23u l=2.23u m=8
-xc2 in p2 cap_cmim w=2.23u l=2.23u m=4
-xc1 in p1 cap_cmim w=2.23u l=2.23u m=2
-xc0u in p0 cap_cmim w=2.23u l=2.23u
-xch in ph cap_cmim w=2.23u l=1.115u
+xc4 in p4 cap_cmim w=2.58u l=2.58u m=16
+xc3 in p3 cap_cmim w=2.58u l=2.58u m=8
+xc2 in p2 cap_cmim w=2.58u l=2.58u m=4
+xc1 in p1 cap_cmim w=2.58u l=2.58u m=2
+xc0u in p0 cap_cmim w=2.58u l=2.58u
+xch in ph cap_cmim w=2.58u l=1.29u
 
 * complementary series switches
 * the plates carry the whole s2d swing around vcm, so each switch is a full transmission gate

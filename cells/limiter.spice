@@ -2,7 +2,7 @@
 
 * input coupling
 xcouple in input cap_cmim w=26u l=26u  $ 1 pF
-xreturn input lift vss rhigh w=0.5u l=588u b=0  $ 1.7 Mohm, 95 kHz corner
+xreturn input lift vss rhigh w=0.5u l=172u b=0  $ 500k, 320 kHz: settles within a strobe after the supply ramp and code steps
 
 * lift and floor
 * Every stage but the last returns its loads to the lift, a pmos diode that tracks the
