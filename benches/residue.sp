@@ -1,36 +1,48 @@
-Vilcor tone residue at the output, manual code, one mismatch sample a run
+Vilcor tone residue at the output in operation, calibrated code at tt, one mismatch sample a run
+* The channel starts as in the product: supplies ramp, the csa is held in reset, hold falls,
+* and the differential tone at the buffer outputs is taken over whole tone periods.
+* A DC operating point is not used: under mismatch Newton does not converge, and ngspice's
+* transient fallback starts every node at 0 V with hold low, which leaves the csa's input and
+* its filtered bias gates (30 to 60 us time constants) far from their rest.
 .include $ROOT/top/analog.spice
 .include $ROOT/top/tone.spice
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 itl4=50 rshunt=1e12
 
-.param mcode=13
+.param mcode=14  $ the calibrated code at tt
 .param bit4='floor(mcode/16)' bit3='floor(mcode/8)-2*floor(mcode/16)' bit2='floor(mcode/4)-2*floor(mcode/8)'
 .param bit1='floor(mcode/2)-2*floor(mcode/4)' bit0='mcode-2*floor(mcode/2)'
+.param tramp=2u trel=8u periods=16
+.param twin='ceil(16u*ftone)/ftone'  $ window starts on a whole period, 8 us after release
+.param tend='twin+periods/ftone'
 
-vsup supply 0 {vdd}
+vsup supply 0 pwl(0 0 {tramp} {vdd})
 rsup supply vdd 0.5
-vsupd supplyd 0 {vddd}
+vsupd supplyd 0 pwl(0 0 {tramp} {vddd})
 rsupd supplyd vddd 0.5
 
 cdet in 0 5p
 ileak in 0 1n
 
-vtone tonesource 0 dc 0 ac 0.05
+* 50 mV tone from the start, through 1 kohm
+vtone tonesource 0 sin(0 0.05 {ftone})
 rtone tonesource tone 1k
 
-vcode4 code4source 0 {bit4*vddd}
+vcode4 code4source 0 pwl(0 0 {tramp} {bit4*vddd})
 rcode4 code4source code4 50
-vcode3 code3source 0 {bit3*vddd}
+vcode3 code3source 0 pwl(0 0 {tramp} {bit3*vddd})
 rcode3 code3source code3 50
-vcode2 code2source 0 {bit2*vddd}
+vcode2 code2source 0 pwl(0 0 {tramp} {bit2*vddd})
 rcode2 code2source code2 50
-vcode1 code1source 0 {bit1*vddd}
+vcode1 code1source 0 pwl(0 0 {tramp} {bit1*vddd})
 rcode1 code1source code1 50
-vcode0 code0source 0 {bit0*vddd}
+vcode0 code0source 0 pwl(0 0 {tramp} {bit0*vddd})
 rcode0 code0source code0 50
-vhalf halfsource 0 {vddd}
+vhalf halfsource 0 pwl(0 0 {tramp} {vddd})
 rhalf halfsource half 50
+* hold high through the ramp, released with a 2 ns edge
+vhold holdsource 0 pwl(0 0 {tramp} {vddd} {trel} {vddd} 'trel+2n' 0)
+rhold holdsource hold 50
 rstrobe strobe 0 50
-rhold hold 0 50
 
 xdut in tone outp outn code4 code3 code2 code1 code0 half strobe hold decision vdd vddd 0 analog
 
@@ -38,12 +50,16 @@ coutp outp 0 1p
 coutn outn 0 1p
 cdecision decision 0 10f
 
-.ac lin 1 {ftone} {ftone}
+.tran 2n {tend} 0 4n
+* in-phase and quadrature parts of the differential output over whole periods
+.meas tran out_s integ par('(v(outp)-v(outn))*sin(6.283185307*ftone*time)') from={twin} to={tend}
+.meas tran out_c integ par('(v(outp)-v(outn))*cos(6.283185307*ftone*time)') from={twin} to={tend}
+.meas tran shp_s integ par('(v(xdut.shp)-v(xdut.shn))*sin(6.283185307*ftone*time)') from={twin} to={tend}
+.meas tran shp_c integ par('(v(xdut.shp)-v(xdut.shn))*cos(6.283185307*ftone*time)') from={twin} to={tend}
+.meas tran window param='tend-twin'
+.meas tran csa_rest find v(xdut.csa_out) at='tend-2n'
+.meas tran input_rest find v(in) at='tend-2n'
+.meas tran residue_mv param='2000*sqrt(out_s*out_s + out_c*out_c)/window'
+.meas tran shaper_diff_mv param='2000*sqrt(shp_s*shp_s + shp_c*shp_c)/window'
 
-.control
-run
-let residue_mv = 1000*mag(v(outp)-v(outn))
-let shaper_diff_mv = 1000*mag(v(xdut.shp)-v(xdut.shn))
-print residue_mv shaper_diff_mv
-.endc
 .end

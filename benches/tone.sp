@@ -1,6 +1,8 @@
-Nominal tone at the shaper outputs and on the shared lines, 50 mV tone, code 13 with the half unit
+Nominal tone at the shaper outputs and on the shared lines, 50 mV tone, code 14 with the half unit, the calibrated code at tt
 .include $ROOT/top/analog.spice
 .include $ROOT/top/tone.spice
+* floating bank plates stall the operating point; 1 Tohm to ground settles it
+.option rshunt=1e12
 
 vsup supply 0 {vdd}
 rsup supply vdd 0.5
@@ -13,16 +15,16 @@ ileak in 0 1n
 vtone tonesource 0 dc 0 ac 0.05
 rtone tonesource tone 1k
 
-* code 13 (01101) and half, through 50 ohm
+* code 14 (01110) and half, through 50 ohm
 vcode4 code4source 0 0
 rcode4 code4source code4 50
 vcode3 code3source 0 {vddd}
 rcode3 code3source code3 50
 vcode2 code2source 0 {vddd}
 rcode2 code2source code2 50
-vcode1 code1source 0 0
+vcode1 code1source 0 {vddd}
 rcode1 code1source code1 50
-vcode0 code0source 0 {vddd}
+vcode0 code0source 0 0
 rcode0 code0source code0 50
 vhalf halfsource 0 {vddd}
 rhalf halfsource half 50

@@ -27,16 +27,18 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - Every bank has a half unit that is off during the trials and on afterwards, so the result
        is the nearest code.
      - Icarus bench of cal_fsm with the crossing at 0.1, 0.5 and 0.9 of a step in both
-       directions (``make logic-test``): run, 126 passed. Channel bench at ss_hot: run, code 1
-       and 255.3 ns (schematic).
+       directions (``make logic-test``): run, 126 passed. Channel bench at ss_hot: run, code 5
+       and 258.3 ns (schematic).
    * - R2
      - With mobility falling as T^-1.69 and a PTAT V_DS, ff_cold needs code 30.5 to 33.6, past
        the end of the bank.
      - A
      - V_DS is servoed so that a replica triode device's g_m equals an rppd conductance. C0 and
-       Cu are sized from simulated g_m/C at ss_hot and ff_cold, tt near code 13.
-     - The channel bench prints the code (row code_range, 2 to 29): run at every corner, 1 at
-       ss_hot to 30 at ff_cold, so the bank is 1 to 2 codes short at each end. Open.
+       Cu are sized from the codes that the channel bench found at ss_hot and ff_cold: 26
+       fixed units of 10.4 fF and a 5-bit switched part of the same unit, tt at code 14
+       (doc/notes/bank-range.md).
+     - The channel bench prints the code (row code_range, 2 to 29): run at every corner, 5 at
+       ss_hot to 27 at ff_cold (schematic).
    * - R3
      - The loop tunes biq2 only. The csa rise, s2d and buffer poles and the injection edge add
        a lag of 10 ns or more that the loop never sees.
@@ -44,14 +46,14 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - The shaper and the tone are scaled so that the whole channel peaks at 250 ns at tt. The
        csa rise is held to 10 ns at ss_cold and the lag spread has its own budget line.
      - csa_loop prints rise_ns at all five corners (row csa_rise): run, 6.1 to 8.8 ns. Channel
-       bench tpeak at every corner: run, 246.1 to 255.3 ns after calibration (schematic).
+       bench tpeak at every corner: run, 248.1 to 258.3 ns after calibration (schematic).
    * - R4
      - At 240 uA the shaper's 26 triode cells give 240 to 390 e- alone, and the total passes
        400 e- at tt.
      - A
      - s2d gain of 2 halves the shaper's share, most shaper current goes to the cr load and the
        biq1 input, and the shaper may take up to 400 uA.
-     - Bench enc at every corner: run, 766 to 1032 e-, of which 820 e- at tt comes after the
+     - Bench enc at every corner: run, 755 to 1029 e- (859 e- at tt), of which about 820 e- at tt comes after the
        csa. Open (doc/notes/enc-shaper-noise.md).
    * - R5
      - Without common-mode feedback a cr node offset of about 8 mV reaches 60 mV at each biq2
@@ -102,8 +104,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        0.28 % matching per transconductor.
      - A
      - Tone input g_m0/4, A_V devices hold V_DS to 0.7 %, buffer CMRR 50 dB, a residue budget.
-     - Bench residue on 20 mismatch samples: run at tt, worst 1.42 mV (schematic, no layout
-       yet). Row buffer_cmrr, 20 samples: run at every corner, worst 56.8 dB at ss_hot.
+     - Bench residue on 20 mismatch samples, a transient through reset release: run at tt, worst
+       1.37 mV (schematic, no layout yet; doc/notes/residue-operating-point.md). Row buffer_cmrr, 20 samples: run at tt, worst 59.4 dB.
    * - R12
      - The 5.4 MHz detector product left after the filter, sampled at random phase, is worth
        about 0.2 % of peaking time and had no budget line.
@@ -123,7 +125,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        above the 0.5 degree budget, and the tpeak row runs without mismatch.
      - A
      - A least detector slope in mV per degree set from the 3 sigma offsets.
-     - Bench phase_det prints slope_mv_deg: not yet run. Fixed-seed mismatch run from summer to
+     - Bench phase_det prints slope_mv_deg: run at every corner, 5.71 mV per degree at ss_cold.
+       Fixed-seed mismatch run from summer to
        comparator: not yet run.
    * - S3
      - The start-up figure passes when the bias never starts, since its leakage current is
@@ -140,7 +143,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - The point (0 fC, 0 mV) enters the fit and the largest distance, and a 2 fC pulse is
        added.
-     - Channel bench (2 fC to 50 fC with the origin): run at every corner, inl 0.55 to 2.59 %.
+     - Channel bench (2 fC to 50 fC with the origin): run at every corner, inl 0.54 to 2.59 %.
        Tcltest case nonlinearity-offset: run.
    * - S5
      - cr banks are series capacitors at signal level, so NMOS switches to 0.8 V turn off on a
@@ -170,15 +173,15 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - A quiet tone return of its own, vbank from a follower with 5 pF, decoupled vp, vn and
        vtune, the replica summer's second input on vcm, the csa's bias filtered in the csa.
-     - Row tone_nominal (bench tone, .ac, no mismatch): run at every corner, 0.03 to 0.09 mV.
-       Bench residue: run at tt, 20 samples, worst 1.42 mV.
+     - Row tone_nominal (bench tone, .ac, no mismatch): run at every corner, 0.027 to 0.067 mV.
+       Bench residue: run at tt, 20 samples, worst 1.37 mV.
    * - C3
      - A_V drives the cascode gate directly and keeps 0.10 V from source to drain, so it sits in
        triode and V_DS spreads by 9 % between cells.
      - B
      - A fixed current through a resistor lifts the cascode gate 0.3 V above the A_V drain, and
        a capacitor at the drain sets the loop's crossover.
-     - Bench gm_loop at every corner, rows gm_pm and vds_spread: run, 53.9 to 69.1 degrees and
+     - Bench gm_loop at every corner, rows gm_pm and vds_spread: run, 54.1 to 69.3 degrees and
        at most 0.03 %.
    * - C4
      - The detector's systematic offset is 5 to 10 degrees, because the Gilbert cell treats its
@@ -187,12 +190,14 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - Identical limiter paths, a Gilbert stage made of two cells with swapped ports, equal tone
        at both limiters by sizing the biq2 tone input.
      - Bench phase_det on the real bias with the channel's amplitudes, row detector_offset at
-       every corner.
+       every corner: run, 0.006 to 0.043 degree (schematic). Channel bench: run at every corner,
+       the search ends on codes 5 to 27 and tpeak is met (doc/notes/phase_det-symmetric.md).
    * - C5
      - The reference limiter's lift takes its pair out of saturation at ff_hot.
      - A
      - No lift: both limiters share one load level.
-     - Bench phase_det at ff_hot.
+     - Bench phase_det at ff_hot: run, V_DS of the limiter and Gilbert devices 183 to 742 mV above V_DSAT at the operating
+       point (sat_op figures), offset 0.019 degree (schematic).
    * - C6
      - The comparator's offset was estimated at 4 mV (1 sigma) from the latch pairs.
      - C
