@@ -19,7 +19,8 @@ is used.
 ```
 
 The tone runs at 2.72 MHz (top/tone.spice), the frequency at which biq2 of the channel at tt
-is in quadrature at code 13 with the half unit, so that the channel peaks at 250 ns there.
+is in quadrature between codes 13.5 and 14.5, so that the calibration ends on code 14 and the
+channel peaks within 1 % of 250 ns there.
 
 ## Results
 
@@ -30,23 +31,25 @@ project's own. The ENC is an estimate from .noise.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| ENC, 5 pF and 1 nA | 400 e- max | 871 e- | 1032 e- at ss_hot (not met) | enc |
-| peaking time after calibration | 237.5 to 262.5 ns | 250.4 ns | 246.1 ns at ff_cold, 255.3 ns at ss_hot | channel |
+| ENC, 5 pF and 1 nA | 400 e- max | 859 e- | 1029 e- at ss_hot (not met) | enc |
+| peaking time after calibration | 237.5 to 262.5 ns | 252.5 ns | 248.1 ns at ff_cold, 258.3 ns at ss_hot | channel |
 | calibration time after reset release | 50 us max | 42.5 us | 42.5 us at every corner | channel |
-| nonlinearity, 0 to 50 fC | 1 % max | 0.97 % | 2.59 % at ff_hot (not met) | channel |
-| tone residue, 50 mV tone, 20 mismatch samples | 2 mV max | 1.42 mV | at tt only | residue |
-| power, both supplies | 6 mW max at tt | 3.60 mW | | channel |
-| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 18.94 mV/fC | 15.64 mV/fC at ss_hot (not met) | channel |
+| nonlinearity, 0 to 50 fC | 1 % max | 0.96 % | 2.59 % at ff_hot (not met) | channel |
+| tone residue, 50 mV tone, 20 mismatch samples | 2 mV max | 1.37 mV | at tt only | residue |
+| power, both supplies | 6 mW max at tt | 3.56 mW | | channel |
+| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 18.89 mV/fC | 15.56 mV/fC at ss_hot (not met) | channel |
 | csa loop phase margin, 5 pF | 60 deg min | 86.5 deg | 83.8 deg at ss_cold | csa_loop |
-| A_V loop phase margin | 45 deg min | 59.2 deg | 53.9 deg at ss_cold | gm_loop |
+| A_V loop phase margin | 45 deg min | 59.3 deg | 54.1 deg at ss_cold | gm_loop |
 | bias start-up after a 1 ms ramp | 10 us max | 63.2 us | 65.7 us at ss_cold (not met) | startup |
 | model peaking time against transistors | 3 % max | no model yet | | |
-| calibrated code (design review R2) | 2 to 29 | 13 | 1 at ss_hot, 30 at ff_cold (not met) | channel |
+| calibrated code (design review R2) | 2 to 29 | 14 | 5 at ss_hot, 27 at ff_cold | channel |
+| detector systematic offset | 0.7 deg max | 0.006 deg | 0.043 deg at ss_hot | phase_det |
 | csa 10 to 90 % rise | 10 ns max | 7.27 ns | 8.79 ns at ss_hot | csa_loop |
-| nominal tone at the shaper outputs | 0.5 mV max | 0.050 mV | 0.087 mV at ff_cold | tone |
-| g_m servo loop phase margin | 45 deg min | 105.8 deg | 94.0 deg at ff_cold | servo_loop |
+| nominal tone at the shaper outputs | 0.5 mV max | 0.039 mV | 0.067 mV at ff_cold | tone |
+| g_m servo loop phase margin | 45 deg min | 105.1 deg | 93.7 deg at ff_cold | servo_loop |
 | V_DS spread over one shaper side | 1 % max | 0.012 % | 0.028 % at ff_cold | gm_loop |
 | buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 59.4 dB | at tt only | buffer |
+| buffer differential gain | 0.98 to 1.02 | 1.0014 | 1.0015 at ss_hot | buffer |
 | buffer phase margin, 1 pF | 60 deg min | 71.5 deg | 67.0 deg at ff_hot | buffer |
 
 Rows not met, and parts not built, are listed in signoff/pending with their best figure and
