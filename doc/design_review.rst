@@ -173,7 +173,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - A quiet tone return of its own, vbank from a follower with 5 pF, decoupled vp, vn and
        vtune, the replica summer's second input on vcm, the csa's bias filtered in the csa.
-     - Row tone_nominal (bench tone, .ac, no mismatch): run at every corner, 0.027 to 0.067 mV.
+     - Row tone_nominal (bench tone, .ac, no mismatch): run at every corner, 0.026 to 0.066 mV.
        Bench residue: run at tt, 20 samples, worst 1.37 mV.
    * - C3
      - A_V drives the cascode gate directly and keeps 0.10 V from source to drain, so it sits in

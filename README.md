@@ -45,7 +45,7 @@ project's own. The ENC is an estimate from .noise.
 | calibrated code (design review R2) | 2 to 29 | 14 | 5 at ss_hot, 27 at ff_cold | channel |
 | detector systematic offset | 0.7 deg max | 0.006 deg | 0.043 deg at ss_hot | phase_det |
 | csa 10 to 90 % rise | 10 ns max | 7.27 ns | 8.79 ns at ss_hot | csa_loop |
-| nominal tone at the shaper outputs | 0.5 mV max | 0.039 mV | 0.067 mV at ff_cold | tone |
+| nominal tone at the shaper outputs | 0.5 mV max | 0.038 mV | 0.066 mV at ff_cold | tone |
 | g_m servo loop phase margin | 45 deg min | 105.1 deg | 93.7 deg at ff_cold | servo_loop |
 | V_DS spread over one shaper side | 1 % max | 0.012 % | 0.028 % at ff_cold | gm_loop |
 | buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 59.4 dB | at tt only | buffer |
