@@ -173,7 +173,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - A quiet tone return of its own, vbank from a follower with 5 pF, decoupled vp, vn and
        vtune, the replica summer's second input on vcm, the csa's bias filtered in the csa.
-     - Row tone_nominal (bench tone, .ac, no mismatch): run at every corner, 0.026 to 0.066 mV.
+     - Row tone_nominal (bench tone, .ac, no mismatch): run at every corner, 0.038 mV at tt and
+       0.026 to 0.066 mV over the corners.
        Bench residue: run at tt, 20 samples, worst 1.37 mV.
    * - C3
      - A_V drives the cascode gate directly and keeps 0.10 V from source to drain, so it sits in
@@ -181,8 +182,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - B
      - A fixed current through a resistor lifts the cascode gate 0.3 V above the A_V drain, and
        a capacitor at the drain sets the loop's crossover.
-     - Bench gm_loop at every corner, rows gm_pm and vds_spread: run, 54.1 to 69.3 degrees and
-       at most 0.03 %.
+     - Bench gm_loop at every corner, rows gm_pm and vds_spread: run, 59.3 degrees and
+       0.012 % at tt, 54.1 to 69.3 degrees and at most 0.03 % over the corners.
    * - C4
      - The detector's systematic offset is 5 to 10 degrees, because the Gilbert cell treats its
        ports differently and the two limiters see 6.4 and 41.5 mV.
@@ -190,14 +191,14 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - Identical limiter paths, a Gilbert stage made of two cells with swapped ports, equal tone
        at both limiters by sizing the biq2 tone input.
      - Bench phase_det on the real bias with the channel's amplitudes, row detector_offset at
-       every corner: run, 0.006 to 0.043 degree (schematic). Channel bench: run at every corner,
-       the search ends on codes 5 to 27 and tpeak is met (doc/notes/phase_det-symmetric.md).
+       every corner: run, 0.006 degree at tt, at most 0.043 degree (schematic). Channel
+       bench: run at every corner, the search ends on codes 5 to 27 and tpeak is met (doc/notes/phase_det-symmetric.md).
    * - C5
      - The reference limiter's lift takes its pair out of saturation at ff_hot.
      - A
      - No lift: both limiters share one load level.
-     - Bench phase_det at ff_hot: run, V_DS of the limiter and Gilbert devices 183 to 742 mV above V_DSAT at the operating
-       point (sat_op figures), offset 0.019 degree (schematic).
+     - Bench phase_det at ff_hot: run, V_DS of the limiter and Gilbert devices 183 to 742 mV
+       above V_DSAT at the operating point (sat_op figures), offset 0.019 degree (schematic).
    * - C6
      - The comparator's offset was estimated at 4 mV (1 sigma) from the latch pairs.
      - C
