@@ -7,7 +7,9 @@ before any circuit was drawn. The second review found cases S1 to S6 in the fixe
 review of the first transistor cuts found C1 to C10, most of them in lines that blocks share. Each
 finding below has the test or run that covers it and whether that run has been made on the
 current circuits. A run that is listed as not yet run has not been made, and nothing is claimed
-for it.
+for it. Every figure comes from the schematic with estimated wire loads (nothing is laid out or
+extracted yet), from the bench named beside it; unless another run is named, that is the whole
+``signoff run signoff/vilcor.toml`` whose figures the README's results table holds.
 
 Severity: A breaks a specification row, B breaks function, C costs margin.
 
@@ -81,9 +83,10 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        2.3 V away in about 1 ms, so the first pulses meet a saturated csa.
      - A
      - A switch across the feedback capacitor is closed while rst_n is low.
-     - Channel bench prints the csa level before each pulse, and the 5 fC pulse must have its
-       nominal gain: run at every corner, the level moves by less than 0.3 mV between pulses and
-       the 5 fC peak is 19.9 mV/fC at tt.
+     - Channel bench prints the csa level before each pulse and the peak of each pulse: run at
+       every corner. From the 2 fC to the 50 fC pulse the level moves by 0.16 mV at tt, 0.35 mV
+       at ss_cold and 2.0 mV at ss_hot, and the 5 fC peak is 19.85 mV/fC at tt. No check fails
+       on these figures; they are read from the bench's log.
    * - R9
      - A pulse train at 8 us spacing piles up 68 fC under the 50 fC pulse.
      - B
@@ -191,7 +194,11 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - Identical limiter paths, a Gilbert stage made of two cells with swapped ports, equal tone
        at both limiters by sizing the biq2 tone input.
      - Bench phase_det on the real bias with the channel's amplitudes, row detector_offset at
-       every corner: run, 0.006 degree at tt, at most 0.043 degree (schematic). Channel
+       every corner: run, 0.006 degree at tt, at most 0.043 degree (schematic). The same bench
+       at 15 and 30 mV of tone instead of 22 mV gives -0.77 and +0.58 degree at ss_cold and at
+       most 0.40 degree elsewhere; the row judges 22 mV, and the channel's tone amplitude at
+       each corner is not yet measured (open). The bench loads the bias cell's vp, vn and vtune
+       with the two summers only, not with the shaper (open). Channel
        bench: run at every corner, the search ends on codes 5 to 27 and tpeak is met (doc/notes/phase_det-symmetric.md).
    * - C5
      - The reference limiter's lift takes its pair out of saturation at ff_hot.

@@ -78,17 +78,47 @@ test electrons-no-peak {a negative peak fails} -body {
 
 set cases [file join [file dirname [file normalize [info script]]] .. cases]
 
+# ascii noise spectra in ngspice's raw layout, written here for the reader's tests:
+# six vectors, three points declared, each point given as a list of six values
+proc rawfile {name points} {
+    set text "Title: * noise\nDate: test\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+    append text "No. Variables: 6\nNo. Points: 3\nVariables:\n"
+    set index 0
+    foreach {vector kind} {frequency {frequency grid=3} onoise_spectrum voltage-density \
+            onoise_dleak voltage-density onoise_dleak_id voltage-density \
+            onoise_n.xdut.xcsa.xm_input.nsg13_hv_pmos voltage-density \
+            onoise_n.xdut.xcsa.xm_input.nsg13_hv_pmos_flicker voltage-density} {
+        append text "\t$index\t$vector\t$kind\n"
+        incr index
+    }
+    append text "Values:\n"
+    set index 0
+    foreach point $points {
+        append text " $index\t[lindex $point 0]\n"
+        foreach value [lrange $point 1 end] {append text "\t$value\n"}
+        incr index
+    }
+    tcltest::makeFile $text $name $::rawdir
+}
+set rawdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] enc-test-[pid]]
+file mkdir $rawdir
+set point {3.0e+00 2.0e+00 2.0e+00 1.0e+00 5.0e-01}
+set noise_small [rawfile noise_small.raw [list [list 0.0 {*}$point] [list 1.0 {*}$point] [list 2.0 {*}$point]]]
+set noise_short [rawfile noise_short.raw [list [list 0.0 {*}$point] [list 1.0 {*}$point]]]
+set noise_garbled [rawfile noise_garbled.raw [list [list 0.0 {*}$point] \
+    [list 1.0 3.0e+00 2.0e+00 nan? 1.0e+00 5.0e-01] [list 2.0 {*}$point]]]
+
 test raw-read {three vectors of three points} -body {
-    set spectra [enc::read_raw [file join $cases noise_small.raw]]
+    set spectra [enc::read_raw $noise_small]
     list [lsort [dict keys $spectra]] [lmap f [dict get $spectra frequency] {format %.1f $f}]
 } -result {{frequency onoise_dleak onoise_dleak_id onoise_n.xdut.xcsa.xm_input.nsg13_hv_pmos onoise_n.xdut.xcsa.xm_input.nsg13_hv_pmos_flicker onoise_spectrum} {0.0 1.0 2.0}}
 
 test raw-short {a raw file that stops early fails} -body {
-    enc::read_raw [file join $cases noise_short.raw]
+    enc::read_raw $noise_short
 } -returnCodes error -match glob -result {*not 6 vectors of 3 points*}
 
 test raw-garbled {a word among the values fails} -body {
-    enc::read_raw [file join $cases noise_garbled.raw]
+    enc::read_raw $noise_garbled
 } -returnCodes error -match glob -result {*is not a number*}
 
 test raw-missing {a missing raw file fails} -body {
@@ -108,7 +138,7 @@ test integrate-order {falling frequencies fail} -body {
 } -returnCodes error -match glob -result {*do not rise*}
 
 test devices-parts {device totals stay, their parts go} -body {
-    set devices [enc::device_noise [enc::read_raw [file join $cases noise_small.raw]]]
+    set devices [enc::device_noise [enc::read_raw $noise_small]]
     lmap name [lsort [dict keys $devices]] {list $name [format %.3f [dict get $devices $name]]}
 } -result {{dleak 2.828} {n.xdut.xcsa.xm_input.nsg13_hv_pmos 1.414}}
 
@@ -135,4 +165,5 @@ test budget-lines-order {the same devices listed in the other order give the sam
     lmap line {input csa leakage after} {format %.1f [dict get $lines $line]}
 } -result {625.5 208.5 625.5 417.0}
 
+file delete -force $rawdir
 cleanupTests
