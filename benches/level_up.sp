@@ -29,7 +29,7 @@ xloadb outb 0 cap_cmim w=26u l=26u
 .meas tran rise_delay_ns param='(out_rise-in_rise)*1e9'
 .meas tran fall_delay_ns param='(out_fall-in_fall)*1e9'
 .meas tran complement_skew_ns param='(outb_fall-out_rise)*1e9'
-.meas tran high_ua avg par('-1e6*(i(vsupply)+i(vlogic))') from=400n to=490n
-.meas tran low_ua avg par('-1e6*(i(vsupply)+i(vlogic))') from=900n to=990n
-.meas tran static_ua param='max(abs(high_ua),abs(low_ua))'
+.meas tran high_pa avg par('-1e12*(i(vsupply)+i(vlogic))') from=400n to=490n
+.meas tran low_pa avg par('-1e12*(i(vsupply)+i(vlogic))') from=900n to=990n
+.meas tran static_pa param='max(abs(high_pa),abs(low_pa))'
 .end

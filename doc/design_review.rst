@@ -228,8 +228,10 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
    * - C9
      - level_up draws 3.6 uA static at tt in both states.
      - C
-     - Not mended yet.
-     - Bench level_up at every corner: not yet run.
+     - The figure was 3.6 pA: the bench printed microamperes and the value was read as amperes.
+       No static path exists. The bench now prints picoamperes under row level_up_static.
+     - Bench level_up at every corner (signoff sim, schematic): 0.014 pA at ss_cold to 561 pA at
+       ff_hot, 3.6 pA at tt.
    * - C10
      - Block benches ran their blocks on ideal bias and other amplitudes than the channel gives,
        the shaper on one side, and the cosim bench on a code that reads the same reversed.
