@@ -98,7 +98,7 @@ end
 set devices = ( $devices n.xcsa.xr_sink_source.nr1 )
 
 * bias devices, from the bias cell's ib_csa line to the filtered gates
-set bias_devices = ( n.xbias.xpref.nsg13_hv_pmos n.xbias.xrref.nr1 n.xbias.xpsink.nsg13_hv_pmos n.xbias.xnsink.nsg13_hv_nmos n.xbias.xrcsa.nr1 n.xbias.xncsa.nsg13_hv_nmos )
+set bias_devices = ( n.xbias.xpref.nsg13_hv_pmos n.xbias.xrref.nr1 n.xbias.xpsink.nsg13_hv_pmos n.xbias.xnsink.nsg13_hv_nmos n.xbias.xncsa.nsg13_hv_nmos )
 foreach device xm_ib xm_nref xm_sink_ref xm_load_diode xm_sink_start_p xm_load_start xm_cascode_start xm_replica_input xm_replica
   set bias_devices = ( $bias_devices n.xcsa.{$device}.nsg13_hv_pmos )
 end
