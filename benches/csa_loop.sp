@@ -18,8 +18,9 @@ vholdb_off holdb_off_source 0 {vdd}
 rhold_off hold_off_source hold_off 100
 rholdb_off holdb_off_source holdb_off 100
 
-* transient copy: 20 fC at 3 us, 50 fC at 15 us, through a 200 fF test capacitor
-vtest test_source 0 pwl(0 0.35 3u 0.35 3.005u 0.25 15u 0.25 15.005u 0)
+* transient copy: 20 fC at 8 us, 2 fC at 14 us and 50 fC at 32 us, through a 200 fF test capacitor.
+* the pulses start after the release transient and on drained baselines
+vtest test_source 0 pwl(0 0.37 8u 0.37 8.005u 0.27 14u 0.27 14.005u 0.26 32u 0.26 32.005u 0.01)
 rtest test_source test 50
 xc_test test in_t cap_cmim w=11.5u l=11.5u
 cdet_t in_t 0 5p
@@ -65,20 +66,54 @@ let pm_deg = 180 + crossover_phase
 meas ac loop_dc_db find loop_db at=1e3
 print pm_deg crossover_hz loop_dc_db
 
-tran 0.2n 30u 0 20n
-meas tran out_dc find v(out_t) at=2.99u
-meas tran in_dc find v(in_t) at=2.99u
-meas tran top_20 max v(out_t) from=3u to=3.2u
-let level_10 = out_dc + 0.1*(top_20 - out_dc)
-let level_90 = out_dc + 0.9*(top_20 - out_dc)
-meas tran t10 when v(out_t)=$&level_10 rise=1 from=3u
-meas tran t90 when v(out_t)=$&level_90 rise=1 from=3u
+tran 0.2n 42.1u 0 20n
+meas tran out_dc find v(out_t) at=7.99u
+meas tran in_dc find v(in_t) at=7.99u
+
+* charge gain 50 ns after the edge, once the loop has settled, and droop 200 ns later, each
+* against its baseline extrapolated from 0.5 us before the edge, since the previous pulse is
+* still draining
+meas tran early_2 find v(out_t) at=13.5u
+meas tran late_2 find v(out_t) at=13.99u
+meas tran top_2 max v(out_t) from=14u to=14.2u
+meas tran settled_2 find v(out_t) at=14.05u
+meas tran held_2 find v(out_t) at=14.25u
+meas tran early_20 find v(out_t) at=7.5u
+meas tran late_20 find v(out_t) at=7.99u
+meas tran top_20 max v(out_t) from=8u to=8.2u
+meas tran settled_20 find v(out_t) at=8.05u
+meas tran held_20 find v(out_t) at=8.25u
+meas tran early_50 find v(out_t) at=31.5u
+meas tran late_50 find v(out_t) at=31.99u
+meas tran top_50 max v(out_t) from=32u to=32.2u
+meas tran settled_50 find v(out_t) at=32.05u
+meas tran held_50 find v(out_t) at=32.25u
+let slope_2 = (late_2 - early_2)/490
+let slope_20 = (late_20 - early_20)/490
+let slope_50 = (late_50 - early_50)/490
+let step_2 = settled_2 - late_2 - 60*slope_2
+let step_20 = settled_20 - late_20 - 60*slope_20
+let step_50 = settled_50 - late_50 - 60*slope_50
+let gain_2_mv_fc = step_2/2e-3
+let gain_20_mv_fc = step_20/20e-3
+let gain_50_mv_fc = step_50/50e-3
+let compression_20_pct = 100*(1 - gain_20_mv_fc/gain_2_mv_fc)
+let compression_50_pct = 100*(1 - gain_50_mv_fc/gain_2_mv_fc)
+let droop_20_pct = 100*(settled_20 - held_20 + 200*slope_20)/step_20
+let droop_50_pct = 100*(settled_50 - held_50 + 200*slope_50)/step_50
+print gain_2_mv_fc gain_20_mv_fc gain_50_mv_fc compression_20_pct compression_50_pct droop_20_pct droop_50_pct
+
+* rise against the peak, which holds any overshoot
+let peak_20 = top_20 - late_20 - 30*slope_20
+let base_20 = top_20 - peak_20
+let level_10 = base_20 + 0.1*peak_20
+let level_90 = base_20 + 0.9*peak_20
+meas tran t10 when v(out_t)=$&level_10 rise=1 from=8u
+meas tran t90 when v(out_t)=$&level_90 rise=1 from=8u
 let rise_ns = (t90 - t10)*1e9
-let step_mv = (top_20 - out_dc)*1e3
-meas tran base_50 find v(out_t) at=14.99u
-meas tran top_50 max v(out_t) from=15u to=15.2u
-meas tran left_50 find v(out_t) at=25.005u
-let drain_pct = 100*(left_50 - base_50)/(top_50 - base_50)
+let step_mv = peak_20*1e3
+meas tran left_50 find v(out_t) at=42.005u
+let drain_pct = 100*(left_50 - late_50)/step_50
 print out_dc in_dc rise_ns step_mv drain_pct
 
 * start-up: gate error as a share of its drive, at reset release and after it.
