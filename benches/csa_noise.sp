@@ -89,7 +89,7 @@ write contributions.raw
 load contributions.raw
 let onoise_total_leakage = sqrt(onoise_total_d.xleak.d1^2 + onoise_total_d.xleak.d2^2 + onoise_total_d.xleak.d3^2)
 set devices = ( leakage )
-foreach device xm_input xm_load xm_feedback xm_reset
+foreach device xm_input xm_load xm_feedback xm_reset xm_follower xm_follow_source
   set devices = ( $devices n.xcsa.{$device}.nsg13_hv_pmos )
 end
 foreach device xm_sink xm_cascode
@@ -99,10 +99,10 @@ set devices = ( $devices n.xcsa.xr_sink_source.nr1 )
 
 * bias devices, from the bias cell's ib_csa line to the filtered gates
 set bias_devices = ( n.xbias.xpref.nsg13_hv_pmos n.xbias.xrref.nr1 n.xbias.xpsink.nsg13_hv_pmos n.xbias.xnsink.nsg13_hv_nmos n.xbias.xncsa.nsg13_hv_nmos )
-foreach device xm_ib xm_nref xm_sink_ref xm_load_diode xm_sink_start_p xm_load_start xm_cascode_start xm_replica_input xm_replica
+foreach device xm_ib xm_nref xm_sink_ref xm_load_diode xm_sink_start_p xm_load_start xm_cascode_start xm_replica_input xm_replica xm_follow_diode
   set bias_devices = ( $bias_devices n.xcsa.{$device}.nsg13_hv_pmos )
 end
-foreach device xm_nbias xm_cascode_diode xm_sink_diode xm_load_ref xm_sink_start_n xm_replica_sink
+foreach device xm_nbias xm_cascode_diode xm_sink_diode xm_load_ref xm_sink_start_n xm_replica_sink xm_follow_ref
   set bias_devices = ( $bias_devices n.xcsa.{$device}.nsg13_hv_nmos )
 end
 foreach device xr_sink xr_load xr_cascode xr_sink_diode
@@ -145,8 +145,9 @@ end
 op
 let input_margin_v = v(vdd) - v(xcsa.fold) - @n.xcsa.xm_input.nsg13_hv_pmos[vdss]
 let sink_margin_v = v(xcsa.fold) - v(xcsa.sink_source) - @n.xcsa.xm_sink.nsg13_hv_nmos[vdss]
-let cascode_margin_v = v(out) - v(xcsa.fold) - @n.xcsa.xm_cascode.nsg13_hv_nmos[vdss]
-let load_margin_v = v(vdd) - v(out) - @n.xcsa.xm_load.nsg13_hv_pmos[vdss]
-print input_margin_v sink_margin_v cascode_margin_v load_margin_v
+let cascode_margin_v = v(xcsa.amp) - v(xcsa.fold) - @n.xcsa.xm_cascode.nsg13_hv_nmos[vdss]
+let load_margin_v = v(vdd) - v(xcsa.amp) - @n.xcsa.xm_load.nsg13_hv_pmos[vdss]
+let follow_margin_v = v(vdd) - v(out) - @n.xcsa.xm_follow_source.nsg13_hv_pmos[vdss]
+print input_margin_v sink_margin_v cascode_margin_v load_margin_v follow_margin_v
 .endc
 .end

@@ -3,11 +3,11 @@
 * bias
 xm_ib ib ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2  $ vdd-1.07 V at 10 uA
 xm_nref cascode_bias ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2
-xm_cascode_diode cascode_bias cascode_bias nbias vss sg13_hv_nmos w=2u l=2u  $ stacked on nbias, sets the fold node near 1.3 V
+xm_cascode_diode cascode_bias cascode_bias nbias vss sg13_hv_nmos w=8u l=2u  $ stacked on nbias, sets the fold node near 1.15 V so the cascode clears amp at ss_cold
 xm_nbias nbias nbias vss vss sg13_hv_nmos w=2u l=2u
 xc_ib ib vdd cap_cmim w=26u l=26u  $ 1 pF, keeps out coupling off the diode line
 xm_load_ref load_bias nbias vss vss sg13_hv_nmos w=2u l=2u
-xm_load_diode load_bias load_bias vdd vdd sg13_hv_pmos w=2u l=0.5u
+xm_load_diode load_bias load_bias vdd vdd sg13_hv_pmos w=4u l=4u  $ one eighth of xm_load
 xm_sink_ref sink_bias ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2  $ own branch, nbias also sets the fold level and the replica
 xm_sink_diode sink_bias sink_bias sink_diode_source vss sg13_hv_nmos w=2u l=2u  $ one unit of xm_sink
 xr_sink_diode sink_diode_source vss vss rppd w=0.5u l=95.2u b=0  $ 49.5 kohm, 33 units of the sink's degeneration
@@ -35,8 +35,18 @@ xm_cascode_start cascode_bias holdb cascode_gate vdd sg13_hv_pmos w=1u l=0.5u
 xm_input fold in vdd vdd sg13_hv_pmos w=1200u l=0.5u ng=120  $ 250 uA, gm/id 17, cgg near 1.4 pF for a 5 pF detector
 xm_sink fold sink_gate sink_source vss sg13_hv_nmos w=66u l=2u ng=6  $ 330 uA, long and overdriven to keep its noise low
 xr_sink_source sink_source vss vss rppd w=6u l=34.6u b=0  $ 1.5 kohm, 0.5 V, gm*r of 2.2 leaves the resistor's 4kT/R as most of the sink noise
-xm_cascode out cascode_gate fold vss sg13_hv_nmos w=40u l=0.5u ng=4  $ 80 uA in weak inversion, low fold impedance limits the input miller capacitance
-xm_load out load_gate vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4  $ 80 uA, short to keep the output capacitance low
+xm_cascode amp cascode_gate fold vss sg13_hv_nmos w=40u l=0.5u ng=4  $ 80 uA in weak inversion, low fold impedance limits the input miller capacitance
+xm_load amp load_gate vdd vdd sg13_hv_pmos w=32u l=4u ng=8  $ 80 uA, long and overdriven for output resistance and low noise, amp leaves it the headroom
+xc_compensation amp vss cap_cmim w=14u l=14u  $ 0.3 pF, sets the crossover near 55 MHz with the follower pole above 300 MHz
+
+* output follower
+* out rests at the level of in, one v_sg below vdd, which left the load in triode at the top of
+* a 50 fC step. the follower holds amp one more v_sg lower, inside the loop, so its offset and
+* nonlinearity are corrected and out keeps its level for the s2d
+xm_follower vss amp out out sg13_hv_pmos w=80u l=0.5u ng=8  $ 30 uA, near the input's density, bulk on its source for the smallest shift
+xm_follow_source out follow_gate vdd vdd sg13_hv_pmos w=60u l=1u ng=6  $ 30 uA, wide so that it stays near saturation at the top of a step at ff_hot
+xm_follow_diode follow_gate follow_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=2  $ one third of xm_follow_source
+xm_follow_ref follow_gate nbias vss vss sg13_hv_nmos w=2u l=2u  $ 10 uA, a copy of xm_load_ref
 
 * feedback
 xc_feedback in out cap_cmim w=11.5u l=11.5u  $ 200 fF, 5 mV/fC
