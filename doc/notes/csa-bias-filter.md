@@ -61,3 +61,11 @@ Symptom: csa_noise at tt showed 16.5 uV from the leakage diode's series resistan
 Cause: dantenna carries a 700 ns transit time. At 1 nA forward its diffusion capacitance of about 22 fF bypasses the junction at MHz frequencies, so the series resistance's thermal noise reaches the input.
 
 Fix: the bench uses dpantenna, whose transit time is 1 ps. The leakage then gives 24.5 uV of shot noise alone, and enc_csa_e fell from 278.4 to 276.9 e-.
+
+## Removed bias device in the noise bench
+
+Symptom: csa_noise at tt failed under `signoff sim` with `RHS "onoise_total_n.xbias.xrcsa.nr1*1e6" invalid`, after printing its figures.
+
+Cause: the bias cell no longer has the csa line's filter resistor xrcsa, but the bench still listed it among the bias devices.
+
+Fix: the bench lists only the bias cell's present devices. The same list must follow any later change of the bias cell or the csa.
