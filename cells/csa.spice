@@ -37,14 +37,14 @@ xm_sink fold sink_gate sink_source vss sg13_hv_nmos w=66u l=2u ng=6  $ 330 uA, l
 xr_sink_source sink_source vss vss rppd w=6u l=34.6u b=0  $ 1.5 kohm, 0.5 V, gm*r of 2.2 leaves the resistor's 4kT/R as most of the sink noise
 xm_cascode amp cascode_gate fold vss sg13_hv_nmos w=40u l=0.5u ng=4  $ 80 uA in weak inversion, low fold impedance limits the input miller capacitance
 xm_load amp load_gate vdd vdd sg13_hv_pmos w=32u l=4u ng=8  $ 80 uA, long and overdriven for output resistance and low noise, amp leaves it the headroom
-xc_compensation amp vss cap_cmim w=14u l=14u  $ 0.3 pF, sets the crossover near 55 MHz with the follower pole above 300 MHz
+xc_compensation amp vss cap_cmim w=14u l=14u  $ 0.3 pF, holds the crossover near 40 MHz, well below the follower pole
 
 * output follower
 * out rests at the level of in, one v_sg below vdd, which left the load in triode at the top of
 * a 50 fC step. the follower holds amp one more v_sg lower, inside the loop, so its offset and
 * nonlinearity are corrected and out keeps its level for the s2d
 xm_follower vss amp out out sg13_hv_pmos w=80u l=0.5u ng=8  $ 30 uA, near the input's density, bulk on its source for the smallest shift
-xm_follow_source out follow_gate vdd vdd sg13_hv_pmos w=60u l=1u ng=6  $ 30 uA, wide so that it stays near saturation at the top of a step at ff_hot
+xm_follow_source out follow_gate vdd vdd sg13_hv_pmos w=60u l=1u ng=6  $ 30 uA, wide for a low vdsat, its drain sits one input v_sg below vdd
 xm_follow_diode follow_gate follow_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=2  $ one third of xm_follow_source
 xm_follow_ref follow_gate nbias vss vss sg13_hv_nmos w=2u l=2u  $ 10 uA, a copy of xm_load_ref
 
