@@ -50,7 +50,7 @@ xm_follow_ref follow_gate nbias vss vss sg13_hv_nmos w=2u l=2u  $ 10 uA, a copy 
 
 * feedback
 xc_feedback in out cap_cmim w=11.5u l=11.5u  $ 200 fF, 5 mV/fC
-xm_feedback in feedback_gate out vdd sg13_hv_pmos w=0.3u l=60u  $ near 9 Mohm in triode, 1.8 us with 200 fF
+xm_feedback in feedback_gate out vdd sg13_hv_pmos w=0.3u l=60u  $ near 7.5 Mohm in triode at tt, 1.5 us with 200 fF
 xm_reset in holdb out vdd sg13_hv_pmos w=1u l=0.5u
 
 * feedback gate replica
