@@ -4,6 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/logic.mk
+include mk/crossings.mk
 
 .PHONY: all channel test test-scripts signoff pending
 

@@ -15,8 +15,9 @@ Vilcor channel: supply ramp, reset, calibration, then a train of pulses
 .param v1='-q1/ctest' v2='v1-q2/ctest' v3='v2-q3/ctest' v4='v3-q4/ctest'
 .param v5='v4-q5/ctest' v6='v5-q6/ctest' v7='v6-q7/ctest'
 
-* supplies, ramped over 10 us
-vsup supply 0 pwl(0 0 10u {vdd})
+* supplies, ramped over 10 us, then a 100 mV step toward the middle of the range after the pulses
+.param tstep=136u dstep='vdd < 3.3 ? 0.1 : -0.1'
+vsup supply 0 pwl(0 0 10u {vdd} {tstep} {vdd} 'tstep+100n' 'vdd+dstep')
 rsup supply vdd 0.5
 vsupd supplyd 0 pwl(0 0 10u {vddd})
 rsupd supplyd vddd 0.5
@@ -82,9 +83,17 @@ ccode0 code0 0 10f
 .meas tran charge_5 param='q5*1e15'
 .meas tran charge_6 param='q6*1e15'
 .meas tran charge_7 param='q7*1e15'
+.meas tran supply_step param='tstep'
+.meas tran supply_step_v param='dstep'
 
 .save v(outp) v(outn) v(xdut.xanalog.csa_out) v(done) v(err) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save i(vsup) i(vsupd)
+
+* switched plates of the biq1 banks, for the off switches' gate-source voltage
+.save v(xdut.xanalog.xbiq1p.xca.p4) v(xdut.xanalog.xbiq1p.xca.p3) v(xdut.xanalog.xbiq1p.xca.p2) v(xdut.xanalog.xbiq1p.xca.p1) v(xdut.xanalog.xbiq1p.xca.p0)
+.save v(xdut.xanalog.xbiq1p.xcb.p4) v(xdut.xanalog.xbiq1p.xcb.p3) v(xdut.xanalog.xbiq1p.xcb.p2) v(xdut.xanalog.xbiq1p.xcb.p1) v(xdut.xanalog.xbiq1p.xcb.p0)
+.save v(xdut.xanalog.xbiq1n.xca.p4) v(xdut.xanalog.xbiq1n.xca.p3) v(xdut.xanalog.xbiq1n.xca.p2) v(xdut.xanalog.xbiq1n.xca.p1) v(xdut.xanalog.xbiq1n.xca.p0)
+.save v(xdut.xanalog.xbiq1n.xcb.p4) v(xdut.xanalog.xbiq1n.xcb.p3) v(xdut.xanalog.xbiq1n.xcb.p2) v(xdut.xanalog.xbiq1n.xcb.p1) v(xdut.xanalog.xbiq1n.xcb.p0)
 
 .control
 set wr_singlescale
@@ -94,6 +103,13 @@ let vout = v(outp) - v(outn)
 let vcsa = v(xdut.xanalog.csa_out)
 let isup = -i(vsup)
 let isupd = -i(vsupd)
-wrdata channel.dat vout vcsa done err code4 code3 code2 code1 code0 isup isupd
+foreach side p n
+  foreach bank a b
+    foreach bit 4 3 2 1 0
+      let plate_{$side}{$bank}{$bit} = v(xdut.xanalog.xbiq1{$side}.xc{$bank}.p{$bit})
+    end
+  end
+end
+wrdata channel.dat vout vcsa done err code4 code3 code2 code1 code0 isup isupd plate_pa4 plate_pa3 plate_pa2 plate_pa1 plate_pa0 plate_pb4 plate_pb3 plate_pb2 plate_pb1 plate_pb0 plate_na4 plate_na3 plate_na2 plate_na1 plate_na0 plate_nb4 plate_nb3 plate_nb2 plate_nb1 plate_nb0
 .endc
 .end

@@ -29,7 +29,7 @@ proc channel::figures {table values} {
     set times [measure::column $table time]
     set out [measure::column $table vout]
     set csa [measure::column $table vcsa]
-    foreach key {release supply_v logic_v} {
+    foreach key {release supply_v logic_v supply_step supply_step_v} {
         if {![dict exists $values $key]} {
             error "channel: the log has no '$key = number' line"
         }
@@ -78,9 +78,10 @@ proc channel::figures {table values} {
     dict set figures gain_mv_fc $slope
     dict set figures inl_pct [measure::nonlinearity $points]
 
-    # undershoot after the largest pulse, up to the next injection or the end
+    # undershoot after the largest pulse, up to the next injection or the supply step
+    set step [dict get $values supply_step]
     lassign $largest start charge when baseline height
-    set stop $last
+    set stop [expr {$step - 0.1e-6}]
     foreach pulse [pulses $values] {
         if {[lindex $pulse 0] > $start} {
             set stop [expr {min($stop, [lindex $pulse 0] - 0.1e-6)}]
@@ -88,6 +89,34 @@ proc channel::figures {table values} {
     }
     lassign [measure::peak $times $out $when $stop -1] - lowest
     dict set figures undershoot_pct [expr {max(0.0, -100.0 * ($lowest - $baseline) * 1000.0 / $height)}]
+
+    # baseline shift 5 us after the supply step, per volt of step
+    set before [measure::mean $times $out [expr {$step - 1.5e-6}] [expr {$step - 0.5e-6}]]
+    set after [measure::mean $times $out [expr {$step + 4.5e-6}] [expr {$step + 5.5e-6}]]
+    if {[dict get $values supply_step_v] == 0} {
+        error "channel: the supply step is zero"
+    }
+    dict set figures supply_shift_mv [expr {1000.0 * ($after - $before)}]
+
+    # off bank switches: lowest plate from the first injection to the step, bits that are off
+    set first [lindex [pulses $values] 0 0]
+    set lowest_plate ""
+    foreach bit {4 3 2 1 0} level $bits {
+        if {$level > $threshold} {
+            continue
+        }
+        foreach bank {pa pb na nb} {
+            lassign [measure::peak $times [measure::column $table plate_$bank$bit] $first $step -1] - low
+            if {$lowest_plate eq "" || $low < $lowest_plate} {
+                set lowest_plate $low
+            }
+        }
+    }
+    if {$lowest_plate eq ""} {
+        dict set figures off_plate_low_v nan
+    } else {
+        dict set figures off_plate_low_v $lowest_plate
+    }
 
     # idle power after calibration
     if {$done eq ""} {

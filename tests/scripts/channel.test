@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] .. .. scripts ch
 # a channel record: 20 mV/fC pulses peaking 250 ns after injection, a 1 % undershoot
 # with a 2 us tail, done rising 42 us after release, code 13
 proc record {args} {
-    array set option {polarity 1 done_edge rise loss_mv 0 peaking 250e-9}
+    array set option {polarity 1 done_edge rise loss_mv 0 peaking 250e-9 shift_mv 4 dip 0.35 drop_columns {}}
     array set option $args
     set charges {2 5 10 20 30 40 50}
     set starts {}
@@ -13,10 +13,16 @@ proc record {args} {
         lappend starts [expr {70e-6 + 10e-6 * $index}]
     }
     set columns {time vout vcsa done err code4 code3 code2 code1 code0 isup isupd}
-    foreach name $columns {
+    set plates {}
+    foreach bank {pa pb na nb} {
+        foreach bit {4 3 2 1 0} {
+            lappend plates plate_$bank$bit
+        }
+    }
+    foreach name [concat $columns $plates] {
         set table($name) {}
     }
-    for {set i 0} {$i <= 28000} {incr i} {
+    for {set i 0} {$i <= 28400} {incr i} {
         set t [expr {$i * 5e-9}]
         set v 0.0
         foreach start $starts charge $charges {
@@ -27,21 +33,41 @@ proc record {args} {
                 set v [expr {$v - 0.01 * $height * (1 - exp(-($t - $start) / 100e-9)) * exp(-($t - $start) / 2e-6)}]
             }
         }
+        if {$t > 136.05e-6} {
+            set v [expr {$v + $option(shift_mv) * 1e-3 * (1 - exp(-($t - 136.05e-6) / 0.5e-6))}]
+        }
         set rising [expr {$t > 62e-6}]
         set level [expr {$option(done_edge) eq "rise" ? $rising : !$rising}]
         foreach name $columns value [list $t [expr {$option(polarity) * $v + 0.3}] 2.2 [expr {1.2 * $level}] 0 0 1.2 1.2 0 1.2 0.9e-3 1e-5] {
             lappend table($name) $value
         }
+
+        # code 13 leaves bits 4 and 1 off: an off plate dips at 100 us, an on plate
+        # dips lower at 110 us and must be ignored
+        set dip [expr {exp(-pow(($t - 100e-6) / 0.3e-6, 2))}]
+        set on_dip [expr {exp(-pow(($t - 110e-6) / 0.3e-6, 2))}]
+        foreach name $plates {
+            set value 0.8
+            if {$name eq "plate_na4"} {
+                set value [expr {0.8 - (0.8 - $option(dip)) * $dip}]
+            } elseif {$name eq "plate_pa3"} {
+                set value [expr {0.8 - 1.0 * $on_dip}]
+            }
+            lappend table($name) $value
+        }
     }
     set result [dict create]
-    foreach name $columns {
+    foreach name [concat $columns $plates] {
+        if {$name in $option(drop_columns)} {
+            continue
+        }
         dict set result $name $table($name)
     }
     return $result
 }
 
 proc values {} {
-    set values [dict create release 20e-6 logic_v 1.2 supply_v 3.3]
+    set values [dict create release 20e-6 logic_v 1.2 supply_v 3.3 supply_step 136e-6 supply_step_v -0.1]
     foreach charge {2 5 10 20 30 40 50} index {1 2 3 4 5 6 7} {
         dict set values inject_$index [expr {70e-6 + 10e-6 * ($index - 1)}]
         dict set values charge_$index $charge
@@ -114,5 +140,26 @@ test channel-no-release {a log without the release time fails} -body {
 test channel-missing-folder {a folder without a record fails} -body {
     channel::main /nonexistent
 } -returnCodes error -match glob -result {*no table*}
+
+# the 50 fC pulse's 2 us tail still recovers by 0.78 mV between the two windows
+test channel-supply-step {the baseline shift is taken 5 us after the supply step, with its sign} -body {
+    set up [channel::figures [record shift_mv 4] [values]]
+    set down [channel::figures [record shift_mv -9] [values]]
+    list [format %.2f [dict get $up supply_shift_mv]] [format %.2f [dict get $down supply_shift_mv]]
+} -result {4.79 -8.21}
+
+test channel-off-switch {the lowest plate of an off switch is taken, and on plates are ignored} -body {
+    set deep [channel::figures [record dip 0.35] [values]]
+    set shallow [channel::figures [record dip 0.6] [values]]
+    list [format %.3f [dict get $deep off_plate_low_v]] [format %.3f [dict get $shallow off_plate_low_v]]
+} -result {0.350 0.600}
+
+test channel-off-switch-missing {a missing plate column fails} -body {
+    channel::figures [record drop_columns plate_nb1] [values]
+} -returnCodes error -match glob -result {*plate_nb1*}
+
+test channel-step-missing {a log without the supply step fails} -body {
+    channel::figures [record] [dict remove [values] supply_step]
+} -returnCodes error -match glob -result {*supply_step*}
 
 cleanupTests
