@@ -1,24 +1,37 @@
 .subckt bias vcm vbank vp vn vtune ib_csa ib_s2d ib_buf ib_det ib_cmp vdd vss
 
 * reference
-xpref vp vp vdd vdd sg13_hv_pmos w=12u l=4u  $ 7 uA, one unit of triode width
-xrref vp vss vss rppd w=0.5u l=525u b=0  $ about 270 kohm, (vdd - vsg)/r keeps vcm inside the swing window
+* The unit current is V_GS of xnref across xrref. xnref runs near its zero temperature
+* coefficient density, so the unit current, and vcm with it, drift little with temperature.
+xpref vp vp vdd vdd sg13_hv_pmos w=12u l=4u  $ 8.1 uA, one unit of triode width
+xnpass vp pass_gate ref vss sg13_hv_nmos w=8u l=2u  $ wide, so that pass_gate leaves the copy its headroom at 2.7 V
+xrref ref vss vss rppd w=0.5u l=244u b=0  $ 125 kohm, 1.01 V of V_GS makes the unit current
+xpcopy pass_gate vp vdd vdd sg13_hv_pmos w=3u l=4u  $ a quarter of the unit, enough for the loop
+xnref pass_gate ref vss vss sg13_hv_nmos w=1u l=4u  $ the unit density of a 4u/4u device, near its zero temperature coefficient
+xcpass pass_gate vss cap_cmim w=12u l=12u  $ 0.2 pF, dominant pole of the reference loop
+
+* start-up
+* The two diodes conduct only while vp is two thresholds above pass_gate, as in the zero-current
+* state. Once running, vp is at most 0.5 V above pass_gate at 3.6 V, and the stack is off.
+xstart_top vp vp start vss sg13_hv_nmos w=1u l=2u  $ small, it only has to lift pass_gate
+xstart_bottom start start pass_gate vss sg13_hv_nmos w=1u l=2u
 
 * a_v load bias
 xpvn vn vp vdd vdd sg13_hv_pmos w=1.7u l=4u
 xnvn vn vn vss vss sg13_hv_nmos w=1u l=8u  $ 1 uA diode, copied by every transconductor
 
 * sink reference
-xpsink sink vp vdd vdd sg13_hv_pmos w=12u l=4u
-xnsink sink sink vss vss sg13_hv_nmos w=4u l=4u  $ 7 uA diode
+xpsink cascode vp vdd vdd sg13_hv_pmos w=12u l=4u  $ one unit
+xnsink_cascode cascode cascode sink vss sg13_hv_nmos w=4u l=1u  $ the sinks' cascode gate, at the density of their cascodes
+xnsink sink sink vss vss sg13_hv_nmos w=4u l=4u  $ unit diode
 
 * vcm replica load
 xloadcm vcm vcm vcm vp vn vtune vdd vss gm w1=0.5u w2=0.5u
-xnoffset vcm sink vss vss sg13_hv_nmos w=1u l=4u  $ removes the 1.75 uA that the servo resistor adds
+xnoffset vcm sink vss vss sg13_hv_nmos w=1u l=4u  $ removes the 2 uA that the servo resistor adds
 xccm vcm vss cap_cmim w=25u l=25u
 
 * g_m servo
-xpdelta high vp vdd vdd sg13_hv_pmos w=3u l=4u  $ 1.75 uA through the resistor
+xpdelta high vp vdd vdd sg13_hv_pmos w=3u l=4u  $ 2 uA through the resistor
 xrservo high vcm vss rppd w=0.5u l=283u b=0  $ 147 kohm, the target g_m of one unit of width
 xsense error high high vp vn vtune vdd vss gm w1=0.5u w2=0.5u
 xpsense error vp vdd vdd sg13_hv_pmos w=3u l=4u  $ balances when g_m times the resistor is one
@@ -45,10 +58,16 @@ xnbank_sink vbank sink vss vss sg13_hv_nmos w=4.7u l=4u  $ one ib unit
 xcbank vbank vss cap_cmim w=58u l=58u  $ 5 pF
 
 * 10 uA sinks
-* The csa filters its own bias gates, so its line is left fast here for the start-up.
-xncsa ib_csa sink vss vss sg13_hv_nmos w=4.7u l=4u
-xns2d ib_s2d sink vss vss sg13_hv_nmos w=4.7u l=4u
-xnbuf ib_buf sink vss vss sg13_hv_nmos w=4.7u l=4u
-xndet ib_det sink vss vss sg13_hv_nmos w=4.7u l=4u
-xncmp ib_cmp sink vss vss sg13_hv_nmos w=4.7u l=4u
+* The csa filters its own bias gates, so its line is left fast here for the start-up. The
+* cascodes hold each sink at the diode's V_DS while the block's diode follows the supply.
+xncsa csa_source sink vss vss sg13_hv_nmos w=4.8u l=4u  $ 1.2 units
+xncsa_cascode ib_csa cascode csa_source vss sg13_hv_nmos w=4.8u l=1u  $ the density of the cascode diode
+xns2d s2d_source sink vss vss sg13_hv_nmos w=4.8u l=4u
+xns2d_cascode ib_s2d cascode s2d_source vss sg13_hv_nmos w=4.8u l=1u
+xnbuf buf_source sink vss vss sg13_hv_nmos w=4.8u l=4u
+xnbuf_cascode ib_buf cascode buf_source vss sg13_hv_nmos w=4.8u l=1u
+xndet det_source sink vss vss sg13_hv_nmos w=4.8u l=4u
+xndet_cascode ib_det cascode det_source vss sg13_hv_nmos w=4.8u l=1u
+xncmp cmp_source sink vss vss sg13_hv_nmos w=4.8u l=4u
+xncmp_cascode ib_cmp cascode cmp_source vss sg13_hv_nmos w=4.8u l=1u
 .ends
