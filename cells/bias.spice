@@ -12,7 +12,7 @@ xcpass pass_gate vss cap_cmim w=12u l=12u  $ 0.2 pF, dominant pole of the refere
 
 * start-up
 * The two diodes conduct only while vp is two thresholds above pass_gate, as in the zero-current
-* state. Once running, vp is at most 0.5 V above pass_gate at 3.6 V, and the stack is off.
+* state. Once running, vp is at most 0.65 V above pass_gate at 3.6 V, and the stack is off.
 xstart_top vp vp start vss sg13_hv_nmos w=1u l=2u  $ small, it only has to lift pass_gate
 xstart_bottom start start pass_gate vss sg13_hv_nmos w=1u l=2u
 

@@ -222,9 +222,12 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        (8.77, 10.07 and 11.44 uA at 3.0, 3.3 and 3.6 V) and the reference settles only as the
        supply does.
      - C
-     - Not mended yet. Every row is measured at 3.0 and 3.6 V through the corners.
-     - Row startup at every corner: run, 61 to 66 us. Channel bench with a supply step: not yet
-       run.
+     - The unit current is V_GS of an NMOS near its zero temperature coefficient across rppd,
+       with a two-diode start-up from vp that is off once running, and the 10 uA sinks are
+       cascoded (doc/notes/bias-reference.md).
+     - Bench bias at tt (``signoff sim``): run, csa line 9.916, 9.931 and 9.942 uA at 3.0, 3.3
+       and 3.6 V, 0.26 %. Row startup (``signoff sim`` at each of the five corners): run, 0.82
+       to 3.19 us, set by the 1 us ramp. Channel bench with a supply step: not yet run.
    * - C9
      - level_up draws 3.6 uA static at tt in both states.
      - C
