@@ -5,7 +5,7 @@
 * coefficient density, so the unit current, and vcm with it, drift little with temperature.
 xpref vp vp vdd vdd sg13_hv_pmos w=12u l=4u  $ 8.1 uA, one unit of triode width
 xnpass vp pass_gate ref vss sg13_hv_nmos w=8u l=2u  $ wide, so that pass_gate leaves the copy its headroom at 2.7 V
-xrref ref vss vss rppd w=0.5u l=244u b=0  $ 125 kohm, 1.01 V of V_GS makes the unit current
+xrref ref vss vss rppd w=0.5u l=244u b=0  $ 125 kohm, 1.02 V of V_GS makes the unit current
 xpcopy pass_gate vp vdd vdd sg13_hv_pmos w=3u l=4u  $ a quarter of the unit, enough for the loop
 xnref pass_gate ref vss vss sg13_hv_nmos w=1u l=4u  $ the unit density of a 4u/4u device, near its zero temperature coefficient
 xcpass pass_gate vss cap_cmim w=12u l=12u  $ 0.2 pF, dominant pole of the reference loop
@@ -14,7 +14,7 @@ xcpass pass_gate vss cap_cmim w=12u l=12u  $ 0.2 pF, dominant pole of the refere
 * The two diodes conduct only while vp is two thresholds above pass_gate, as in the zero-current
 * state. Once running, vp is at most 0.65 V above pass_gate at 3.6 V, and the stack is off.
 xstart_top vp vp start vss sg13_hv_nmos w=1u l=2u  $ small, it only has to lift pass_gate
-xstart_bottom start start pass_gate vss sg13_hv_nmos w=1u l=2u
+xstart_bottom start start pass_gate vss sg13_hv_nmos w=1u l=2u  $ the second threshold of the stack, same size
 
 * a_v load bias
 xpvn vn vp vdd vdd sg13_hv_pmos w=1.7u l=4u
