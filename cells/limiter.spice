@@ -14,8 +14,8 @@ xcfloor floor vss cap_cmim w=13u l=13u
 
 * first stage
 xtail1 tail1 gate vdd vdd sg13_hv_pmos w=4u l=2u ng=2  $ 2 uA unit
-xm1 first_n input tail1 tail1 sg13_hv_pmos w=4u l=0.4u  $ moderate inversion, 3.6 fF of gate
-xm2 first_p lift tail1 tail1 sg13_hv_pmos w=4u l=0.4u
+xm1 first_n input tail1 tail1 sg13_hv_pmos w=16u l=1.6u  $ 26 um2: its offset against a 15 mV tone sets the duty, which the detector reads as phase
+xm2 first_p lift tail1 tail1 sg13_hv_pmos w=16u l=1.6u
 xr1 first_n lift vss rhigh w=0.5u l=67.6u b=0  $ 200k, 0.4 V swing, gain 3.3
 xr2 first_p lift vss rhigh w=0.5u l=67.6u b=0
 
