@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/logic.mk
-include mk/crossings.mk
+include mk/sweeps.mk
 
 .PHONY: all channel test test-scripts signoff pending
 

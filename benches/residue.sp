@@ -60,6 +60,29 @@ cdecision decision 0 10f
 .meas tran csa_rest find v(xdut.csa_out) at='tend-2n'
 .meas tran input_rest find v(in) at='tend-2n'
 .meas tran residue_mv param='2000*sqrt(out_s*out_s + out_c*out_c)/window'
+
+* operating point under mismatch: each shaper node's offset from vcm and the limiters' inputs
+.meas tran vcm_level avg v(xdut.vcm) from={twin} to={tend}
+.meas tran s2dp_level avg v(xdut.s2dp) from={twin} to={tend}
+.meas tran s2dn_level avg v(xdut.s2dn) from={twin} to={tend}
+.meas tran crp_level avg v(xdut.crp) from={twin} to={tend}
+.meas tran crn_level avg v(xdut.crn) from={twin} to={tend}
+.meas tran biq1pa_level avg v(xdut.xbiq1p.a) from={twin} to={tend}
+.meas tran biq1na_level avg v(xdut.xbiq1n.a) from={twin} to={tend}
+.meas tran biq1p_level avg v(xdut.biq1p) from={twin} to={tend}
+.meas tran biq1n_level avg v(xdut.biq1n) from={twin} to={tend}
+.meas tran shp_level avg v(xdut.shp) from={twin} to={tend}
+.meas tran shn_level avg v(xdut.shn) from={twin} to={tend}
+.meas tran sum_level avg v(xdut.sum) from={twin} to={tend}
+.meas tran sumref_level avg v(xdut.sumref) from={twin} to={tend}
+.meas tran limiter_sig_level avg par('v(xdut.xdetector.xsig.input)-v(xdut.xdetector.xsig.lift)') from={twin} to={tend}
+.meas tran limiter_ref_level avg par('v(xdut.xdetector.xref.input)-v(xdut.xdetector.xref.lift)') from={twin} to={tend}
+.meas tran s2d_offset_mv param='1000*max(abs(s2dp_level-vcm_level), abs(s2dn_level-vcm_level))'
+.meas tran cr_offset_mv param='1000*max(abs(crp_level-vcm_level), abs(crn_level-vcm_level))'
+.meas tran biq1_offset_mv param='1000*max(max(abs(biq1pa_level-vcm_level), abs(biq1na_level-vcm_level)), max(abs(biq1p_level-vcm_level), abs(biq1n_level-vcm_level)))'
+.meas tran biq2_offset_mv param='1000*max(abs(shp_level-vcm_level), abs(shn_level-vcm_level))'
+.meas tran summer_offset_mv param='1000*max(abs(sum_level-vcm_level), abs(sumref_level-vcm_level))'
+.meas tran limiter_offset_mv param='1000*max(abs(limiter_sig_level), abs(limiter_ref_level))'
 .meas tran shaper_diff_mv param='2000*sqrt(shp_s*shp_s + shp_c*shp_c)/window'
 
 .end

@@ -48,4 +48,13 @@ test crossings-not-a-table {a file that is not a signoff table fails} -body {
     crossings::report $folder $quiet
 } -returnCodes error -match glob -result {*not a signoff table*}
 
+test crossings-unknown-kind {an unknown report kind fails} -body {
+    table {"| pm | at least 60 | 71.0 | deg | ff_wcs | 71.0 | 80.0 | met on the schematic |"}
+    crossings::report $folder $quiet other
+} -returnCodes error -match glob -result {*unknown report*}
+
+test crossings-mismatch-heading {the mismatch report names its make target} -body {
+    regexp {make mismatch} [crossings::report $folder $quiet mismatch]
+} -result 1
+
 cleanupTests
