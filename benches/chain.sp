@@ -8,7 +8,7 @@ Calibration chain under mismatch: summer, replica, detector and comparator, phas
 .param first=89.5 second=90.5
 .param tswitch=18u tsettle=8u
 .param window={6/ftone} stop={tswitch+tsettle+0.3u}
-.csparam ftone={ftone} tswitch={tswitch} tsettle={tsettle} window={window} stop={stop} logic_supply={vddd}
+.csparam ftone={ftone} tswitch={tswitch} tsettle={tsettle} window={window} stop={stop} logic_supply={vddd} first={first} skew={skew}
 .param skew=21.9
 .param gain_node=1.19
 
@@ -63,6 +63,28 @@ xwrep rep 0 cparasitic c=10f
 
 .control
 save v(in1) v(toneac) v(detp) v(detn) v(decision)
+
+* the source skew follows the corner's passives: measure it on a short run, then correct it
+tran 0.5n 4.5u 0 0.5n
+let sine = sin(2*pi*$&ftone*time)
+let cosine = cos(2*pi*$&ftone*time)
+let t2 = 4.5u
+let t1 = t2 - $&window
+meas tran in_mean avg v(in1) from=$&t1 to=$&t2
+meas tran tone_mean avg v(toneac) from=$&t1 to=$&t2
+let in_sin = (v(in1)-in_mean)*sine
+let in_cos = (v(in1)-in_mean)*cosine
+let tone_sin = (v(toneac)-tone_mean)*sine
+let tone_cos = (v(toneac)-tone_mean)*cosine
+meas tran in_s integ in_sin from=$&t1 to=$&t2
+meas tran in_c integ in_cos from=$&t1 to=$&t2
+meas tran tone_s integ tone_sin from=$&t1 to=$&t2
+meas tran tone_c integ tone_cos from=$&t1 to=$&t2
+let skew_error = 180/pi*ph((tone_s + j(tone_c))/(in_s + j(in_c))) - $&first
+let corrected = $&skew + skew_error
+print skew_error
+alterparam skew = $&corrected
+reset
 tran 0.5n $&stop 0 0.5n
 
 * phasors over whole tone periods, ending just before each strobe
