@@ -69,8 +69,10 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        pulse, so the off units clamp and the 50 fC peak compresses.
      - A
      - The switched plates return to a decoupled reference of about 0.8 V.
-     - Channel bench at ff_hot with 50 fC, every off switch's gate-source voltage below 0 V:
-       not yet run.
+     - Row off_switch, channel bench at every corner: the lowest plate of an off unit in the
+       biq1 banks over the pulses up to 50 fC stays at 0.30 V or more (0.296 V at ff_hot), so
+       every off switch keeps a negative gate-source voltage (signoff sim, schematic). The core's
+       banks are not probed, since their nets move once the core is extracted.
    * - R7
      - With no tone every decision is the same, so the search ends at 0 or 31 with done high and
        nothing else wrong.
