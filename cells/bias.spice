@@ -11,10 +11,13 @@ xnref pass_gate ref vss vss sg13_hv_nmos w=1u l=4u  $ the unit density of a 4u/4
 xcpass pass_gate vss cap_cmim w=12u l=12u  $ 0.2 pF, dominant pole of the reference loop
 
 * start-up
-* The two diodes conduct only while vp is two thresholds above pass_gate, as in the zero-current
-* state. Once running, vp is at most 0.65 V above pass_gate at 3.6 V, and the stack is off.
-xstart_top vp vp start vss sg13_hv_nmos w=1u l=2u  $ small, it only has to lift pass_gate
-xstart_bottom start start pass_gate vss sg13_hv_nmos w=1u l=2u  $ the second threshold of the stack, same size
+* While pass_gate is low, as in the zero-current state, the pull-down draws vp toward vss, so
+* the reference diode and its copy conduct and lift pass_gate, which then turns the pull-down
+* off. The channel's lines load vp and vtune with tens of picofarads, and the earlier two-diode
+* stack took 6 to 10 us after the ramp to start them at ss_cold.
+xstart_pull vp start_gate vss vss sg13_hv_nmos w=2u l=1u  $ tens of microamperes while starting
+xstart_up start_gate vss vdd vdd sg13_hv_pmos w=0.5u l=100u  $ under 1 uA, the only current the start-up draws once running
+xstart_sense start_gate pass_gate vss vss sg13_hv_nmos w=2u l=1u  $ pass_gate runs near 2 V, far above its threshold
 
 * a_v load bias
 xpvn vn vp vdd vdd sg13_hv_pmos w=1.7u l=4u

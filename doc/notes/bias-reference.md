@@ -105,6 +105,17 @@ settled at 1.027 V. It was lengthened to 244 um (125 kohm).
 The bias bench first failed in ngspice: a vector made with let after an op belongs to that op's
 plot, and the next op hides it. The bench names the plot of each supply (op2) instead.
 
+The two-diode start-up stack (1u/2u each, from vp to pass_gate) passed the startup bench, whose
+lines carry only the blocks' diodes, but in the channel at ss_cold the reference stayed off until
+about 16 us, 6 us after the 10 us supply ramp, and vtune settled near 25 us. The search began at
+reset release (20 us) with the detector still near full scale, kept bit 4 and ended on code 16
+(tpeak 291 ns). The stack conducts only in weak inversion at -40 C and must lift pass_gate while
+the channel's lines load vp and vtune. The start-up is now a pull-down on vp, enabled while
+pass_gate is low and turned off by pass_gate itself. In a copy of the ss_cold channel deck vcm
+and vtune then settle by 12 us, and the search ends on code 7. The startup bench gives 0.44 to
+0.71 us at the five corners, and the cell draws 63.4 uA at tt (signoff sim, startup and bias,
+schematic).
+
 ## Open
 
 - vcm is now supply-independent, so at the 3.0 V corners it rests 0.14 to 0.16 V higher than the
