@@ -22,7 +22,8 @@ xcrp s2dp crp b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vp vn vtune vbank vdd vs
 xcrn s2dn crn b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vp vn vtune vbank vdd vss cr
 xbiq1p crp biq1p b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vp vn vtune vbank vdd vss biq1
 xbiq1n crn biq1n b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vp vn vtune vbank vdd vss biq1
-xcore biq1p biq1n tone shp shn sum sumref b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vp vn vtune vcm vbank vdd vss core
+xtone_in tone toneac vp vn vtune vdd vss tone_in
+xcore biq1p biq1n toneac shp shn sum sumref b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vp vn vtune vcm vbank vdd vss core
 
 * output
 xbuffer shp shn outp outn ib_buf vdd vss buffer
