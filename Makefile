@@ -5,10 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/logic.mk
 include mk/sweeps.mk
+include mk/layout.mk
 
 .PHONY: all channel test test-scripts signoff pending
 
-all: logic
+all: logic layout
 
 # the channel at the typical corner, with its figures
 channel: logic
@@ -24,7 +25,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: logic pending
+signoff: logic layout pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \

@@ -1,0 +1,812 @@
+drc off
+random seed 1
+
+# geometry helpers, all in um on the 5 nm grid
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.38}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.38}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# via between metal level and level + 1; pads of 0.38 um meet the minimum area
+proc via {level x y} {
+    set lower m$level
+    set upper m[expr {$level + 1}]
+    rect $lower [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect $upper [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc vias {from to x y} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+    }
+}
+
+# substrate or well tap strip with its metal1
+proc tap {kind x1 y x2} {
+    if {$kind eq "p"} {
+        set diffusion hvpsd
+        set contact hvpsc
+    } else {
+        set diffusion hvnsd
+        set contact hvnsc
+    }
+    rect $diffusion $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# kit device cells, one for each distinct set of parameters
+proc device {type args} {
+    global devices
+    set key [list $type {*}$args]
+    if {![info exists devices($key)]} {
+        set devices($key) [magic::gencell_makecell sg13g2::$type {*}$args]
+    }
+    return $devices($key)
+}
+
+proc mos {type w l nf} {
+    return [device $type w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 conn_gates 1 \
+        viagate 0 viasrc 100 viadrn 100 doports 0]
+}
+
+proc place {cell x y {orient ""}} {
+    getcell $cell {*}$orient child 0 0 parent [snap $x]um [snap $y]um
+}
+
+# contact j of a device with nf fingers of length l, centred on x
+proc contact {x l nf j} {
+    return [expr {$x + ($j - $nf / 2.0) * ($l + 0.38)}]
+}
+
+# device origin that puts the bottom of its poly at y (top gate contact only)
+proc mos_origin {y w} {
+    return [expr {$y + $w / 2.0 + 0.18 + 0.095}]
+}
+
+# strip extension from a device contact to a track, with the via at the track
+proc strip {x y1 y2 {level 2}} {
+    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+    if {$level == 2} {
+        via 2 $x $y2
+    }
+}
+
+# gate contact brought out beside the last contact: m1 spur, via1, m2 riser to y2
+proc gate_riser {xfrom xlast ygate y2} {
+    set x [expr {$xlast + 0.65}]
+    rect m1 $xfrom [expr {$ygate - 0.1}] [expr {$x + 0.15}] [expr {$ygate + 0.1}]
+    via 1 $x $ygate
+    rect m2 [expr {$x - 0.1}] $ygate [expr {$x + 0.1}] $y2
+    via 2 $x $y2
+    return $x
+}
+
+# transconductor: triode inputs f1 and f2 (finger widths) at length lt,
+# cascode of nf3 fingers of w3, output source of nf6 fingers of w6
+proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
+    global ports
+
+    # device cells first, since the generator changes the edit cell
+    set triode {}
+    foreach w [concat $f2 $f1] {
+        lappend triode [device sg13_hv_nmos w $w l $lt nf 1 m 1 guard 0 topc 1 botc 1 \
+            viagate 0 viasrc 100 viadrn 100 doports 0]
+    }
+    set cell_m5 [mos sg13_hv_nmos 2 8 1]
+    set cell_m3 [mos sg13_hv_nmos $w3 0.5 $nf3]
+    set cell_m4 [mos sg13_hv_pmos 4 1.5 2]
+    set cell_m8 [mos sg13_hv_pmos 1.7 4 1]
+    set cell_m6 [mos sg13_hv_pmos $w6 4 $nf6]
+    set cell_r [device rhigh w 0.5 l 27.5 m 1 nx 1 guard 0 bar 0 doports 0]
+    set cell_c [device cap_cmim w 4 l 4 doports 0]
+
+    load $name
+    box values 0 0 0 0
+
+    # vertical plan
+    set band 0.6
+    set rail_vtune 7.2
+    set rail_vdd 8.1
+    set rail_vss 9.0
+    set ytap 10.0
+    set yrow 10.7
+
+    # horizontal plan of the row
+    set x 1.2
+    set xs [expr {$x + $lt / 2.0 + 0.34}]
+    set x [expr {$xs + $lt / 2.0 + 0.34 + 1.2}]
+    set x5 [expr {$x + 4.34}]
+    set x [expr {$x5 + 4.19 + 0.8 + 1.2}]
+    set x3 [expr {$x + $nf3 * 0.44 + 0.15}]
+    set nmos_end [expr {$x3 + $nf3 * 0.44 + 0.8}]
+    set well4_left [expr {$nmos_end + 1.5}]
+    set x4 [expr {$well4_left + 0.8 + 2.03}]
+    set well4_right [expr {$x4 + 2.03 + 0.8}]
+    set well6_left [expr {$well4_right + 2.0}]
+    set x8 [expr {$well6_left + 0.8 + 2.34}]
+    set x6 [expr {$x8 + 2.19 + 0.8 + 1.2 + $nf6 * 2.19 + 0.15}]
+    set well6_right [expr {$x6 + $nf6 * 2.19 + 0.15 + 0.8}]
+    set width [expr {max($well6_right + 1.0, 37.0)}]
+
+    # triode stack, m2 fingers at the bottom
+    set y $yrow
+    set drain_bus [expr {$xs - $lt / 2.0 - 0.19}]
+    set source_bus [expr {$xs + $lt / 2.0 + 0.19}]
+    set in1_line [expr {$xs - $lt / 4.0}]
+    set in2_line [expr {$xs + $lt / 4.0}]
+    set gates {}
+    set count2 [llength $f2]
+    set index 0
+    foreach w [concat $f2 $f1] cell $triode {
+        set yc [expr {$y + $w / 2.0 + 0.37}]
+        place $cell $xs $yc
+        # the kit cell leaves under 0.09 um2 of metal1 on a contact of a finger this narrow
+        rect m1 [expr {$drain_bus - 0.35}] [expr {$yc - 0.15}] [expr {$drain_bus + 0.15}] [expr {$yc + 0.15}]
+        rect m1 [expr {$source_bus - 0.15}] [expr {$yc - 0.15}] [expr {$source_bus + 0.35}] [expr {$yc + 0.15}]
+        set line [expr {$index < $count2 ? $in2_line : $in1_line}]
+        via 1 $line [expr {$yc + $w / 2.0 + 0.22}]
+        via 1 $line [expr {$yc - $w / 2.0 - 0.22}]
+        set y [expr {$yc + $w / 2.0 + 0.37 + 0.3}]
+        incr index
+    }
+    set stack_top [expr {$y - 0.3}]
+    set stack_bottom [expr {$yrow + [lindex $f2 0] / 2.0 + 0.37}]
+
+    # m5, a_v current sink
+    set o5 [mos_origin $yrow 2]
+    place $cell_m5 $x5 $o5
+    set top5 [expr {$o5 - 0.095 + 1.0}]
+
+    # m3, cascode
+    set o3 [mos_origin $yrow $w3]
+    place $cell_m3 $x3 $o3
+    set top3 [expr {$o3 - 0.095 + $w3 / 2.0}]
+
+    # m4, a_v amplifier, in its own well at vtune
+    set o4 [mos_origin $yrow 4]
+    place $cell_m4 $x4 $o4
+    set top4 [expr {$o4 - 0.095 + 2.0}]
+
+    # m8 and m6, level shift source and output source
+    set o8 [mos_origin $yrow 1.7]
+    place $cell_m8 $x8 $o8
+    set top8 [expr {$o8 - 0.095 + 0.85}]
+    set o6 [mos_origin $yrow $w6]
+    place $cell_m6 $x6 $o6
+    set top6 [expr {$o6 - 0.095 + $w6 / 2.0}]
+
+    set row_top [expr {max($stack_top, $top5 + 0.37, $top3 + 0.37, $top4 + 0.37, $top8 + 0.37, $top6 + 0.37)}]
+
+    # channel tracks
+    set base [expr {$row_top + 0.9}]
+    foreach net {x out gate drive vn vp in1 in2} {
+        set track($net) $base
+        set base [expr {$base + 0.6}]
+    }
+    set height [expr {$base + 0.4}]
+    foreach net {x out gate drive vn vp in1 in2} {
+        set reach($net) {}
+    }
+
+    # triode connections
+    strip $drain_bus $stack_bottom $track(x)
+    lappend reach(x) $drain_bus
+    strip $in1_line [expr {$yrow + 0.15}] $track(in1)
+    lappend reach(in1) $in1_line
+    strip $in2_line [expr {$yrow + 0.15}] $track(in2)
+    lappend reach(in2) $in2_line
+    strip $source_bus $stack_top $rail_vss
+    via 1 $source_bus $ytap
+
+    # m5: drain to drive, source to vss, gate to vn
+    set ys5 [expr {$o5 - 0.095}]
+    strip [contact $x5 8 1 0] $ys5 $track(drive)
+    lappend reach(drive) [contact $x5 8 1 0]
+    strip [contact $x5 8 1 1] $ys5 $rail_vss
+    via 1 [contact $x5 8 1 1] $ytap
+    lappend reach(vn) [gate_riser $x5 [contact $x5 8 1 1] [expr {$top5 + 0.22}] $track(vn)]
+
+    # m3: drains to out, sources to x, gate to gate
+    set ys3 [expr {$o3 - 0.095}]
+    for {set j 0} {$j <= $nf3} {incr j} {
+        set net [expr {$j % 2 ? "x" : "out"}]
+        strip [contact $x3 0.5 $nf3 $j] $ys3 $track($net)
+        lappend reach($net) [contact $x3 0.5 $nf3 $j]
+    }
+    lappend reach(gate) [gate_riser $x3 [contact $x3 0.5 $nf3 $nf3] [expr {$top3 + 0.22}] $track(gate)]
+
+    # m4: drains to drive, source to vtune, gate to x
+    set ys4 [expr {$o4 - 0.095}]
+    foreach j {0 2} {
+        strip [contact $x4 1.5 2 $j] $ys4 $track(drive)
+        lappend reach(drive) [contact $x4 1.5 2 $j]
+    }
+    strip [contact $x4 1.5 2 1] $ys4 $rail_vtune
+    via 1 [contact $x4 1.5 2 1] $ytap
+    lappend reach(x) [gate_riser $x4 [contact $x4 1.5 2 2] [expr {$top4 + 0.22}] $track(x)]
+
+    # m8: drain to gate, source to vdd, gate to vp
+    set ys8 [expr {$o8 - 0.095}]
+    strip [contact $x8 4 1 0] $ys8 $track(gate)
+    lappend reach(gate) [contact $x8 4 1 0]
+    strip [contact $x8 4 1 1] $ys8 $rail_vdd
+    via 1 [contact $x8 4 1 1] $ytap
+    lappend reach(vp) [gate_riser $x8 [contact $x8 4 1 1] [expr {$top8 + 0.22}] $track(vp)]
+
+    # m6: drains to out, sources to vdd, gate to vp
+    set ys6 [expr {$o6 - 0.095}]
+    for {set j 0} {$j <= $nf6} {incr j} {
+        set xj [contact $x6 4 $nf6 $j]
+        if {$j % 2} {
+            strip $xj $ys6 $rail_vdd
+            via 1 $xj $ytap
+        } else {
+            strip $xj $ys6 $track(out)
+            lappend reach(out) $xj
+        }
+    }
+    lappend reach(vp) [gate_riser $x6 [contact $x6 4 $nf6 $nf6] [expr {$top6 + 0.22}] $track(vp)]
+
+    # taps and wells
+    tap p 0.6 $ytap [expr {$well4_left - 1.0}]
+    set well_bottom [expr {$ytap - 0.85}]
+    set well_top [expr {$row_top + 0.5}]
+    rect nwell $well4_left $well_bottom $well4_right $well_top
+    tap n [expr {$well4_left + 0.8}] $ytap [expr {$well4_right - 0.8}]
+    rect nwell $well6_left $well_bottom $well6_right $well_top
+    tap n [expr {$well6_left + 0.8}] $ytap [expr {$well6_right - 0.8}]
+
+    # level shift resistor, four segments in series
+    set xr [expr {0.8 + 14.36}]
+    for {set k 0} {$k < 4} {incr k} {
+        set yk [expr {$band + 0.6 + $k * 1.5}]
+        place $cell_r $xr $yk 90
+        set ends($k) $yk
+        foreach xe [list [expr {$xr - 14.03}] [expr {$xr + 14.03}]] {
+            rect m2 [expr {$xe - 0.2}] [expr {$yk - 0.2}] [expr {$xe + 0.2}] [expr {$yk + 0.2}]
+        }
+    }
+    set right [expr {$xr + 14.03}]
+    set left [expr {$xr - 14.03}]
+    vwire m1 $right $ends(0) $ends(1)
+    vwire m1 $left $ends(1) $ends(2)
+    vwire m1 $right $ends(2) $ends(3)
+
+    # resistor ends up to the gate and drive tracks on metal4
+    set riser_gate [expr {$left - 0.1}]
+    vias 2 4 $left $ends(0)
+    vwire m4 $left $ends(0) $track(gate)
+    via 3 $left $track(gate)
+    lappend reach(gate) $left
+    set riser_drive [expr {$left + 1.0}]
+    hwire m2 $ends(3) $left $riser_drive
+    vias 2 4 $riser_drive $ends(3)
+    vwire m4 $riser_drive $ends(3) $track(drive)
+    via 3 $riser_drive $track(drive)
+    lappend reach(drive) $riser_drive
+
+    # a_v loop capacitor over the band: bottom plate to vss, top plate to drive
+    set xm [expr {$xr + 14.36 + 0.5 + 2.6}]
+    set ym [expr {$band + 0.6 + 2.25}]
+    place $cell_c $xm $ym
+    set xv [expr {$xm - 3.0}]
+    rect m5 [expr {$xm - 3.3}] [expr {$ym - 0.3}] [expr {$xm - 2.5}] [expr {$ym + 0.3}]
+    via 4 $xv $ym
+    vwire m4 $xv $ym $rail_vss
+    via 3 $xv $rail_vss
+    set xl [expr {$xm + 2.6 + 0.24 + 0.55}]
+    rect m6 [expr {$xm - 1.0}] [expr {$ym - 0.82}] [expr {$xl + 0.82}] [expr {$ym + 0.82}]
+    rect m5 [expr {$xl - 0.5}] [expr {$ym - 1.6}] [expr {$xl + 0.5}] [expr {$ym + 0.5}]
+    rect via5 [expr {$xl - 0.31}] [expr {$ym - 0.31}] [expr {$xl + 0.31}] [expr {$ym + 0.31}]
+    via 4 $xl [expr {$ym - 1.2}]
+    vwire m4 $xl [expr {$ym - 1.2}] $track(drive)
+    via 3 $xl $track(drive)
+    lappend reach(drive) $xl
+
+    # tracks and rails; ports reach the inner edge
+    foreach net {x out gate drive vn vp in1 in2} {
+        set xs_net $reach($net)
+        if {$net in {out vn vp in1 in2}} {
+            lappend xs_net $width
+        }
+        hwire m3 $track($net) [tcl::mathfunc::min {*}$xs_net] [tcl::mathfunc::max {*}$xs_net]
+    }
+    foreach {net y} [list vss $rail_vss vdd $rail_vdd vtune $rail_vtune] {
+        hwire m3 $y 0.3 $width 0.5
+    }
+
+    set ports($name) [dict create out $track(out) vn $track(vn) vp $track(vp) \
+        in1 $track(in1) in2 $track(in2) vss $rail_vss vdd $rail_vdd vtune $rail_vtune \
+        width $width height $height]
+}
+
+# bank units of the four banks in one array, dummy ring, plate switches and their channel
+
+proc bank_row_net {row column} {
+    if {$row <= 12} {return vss}
+    if {$row <= 20} {return 4}
+    if {$row <= 24} {return 3}
+    if {$row <= 26} {return 2}
+    if {$row == 27} {return 1}
+    return [expr {$column < 4 ? "0" : "h"}]
+}
+
+proc bank_cell {name} {
+    global ports
+    set unit [device cap_cmim w 2.58 l 2.58 doports 0]
+    set half [device cap_cmim w 2.58 l 1.29 doports 0]
+    set switch_cell(4) [mos sg13_hv_nmos 2 0.5 1]
+    set switch_cell(3) [mos sg13_hv_nmos 1 0.5 1]
+    foreach bit {2 1 0 h} {
+        set switch_cell($bit) [mos sg13_hv_nmos 0.5 0.5 1]
+    }
+    set switch_width(4) 2
+    set switch_width(3) 1
+    foreach bit {2 1 0 h} {
+        set switch_width($bit) 0.5
+    }
+
+    load $name
+    box values 0 0 0 0
+
+    set pitch 4.4
+    set banks {A B C D D C B A}
+    set bits {4 3 2 1 0 h}
+    set offset(4) -1.6
+    set offset(3) -0.8
+    set offset(2) 0.0
+    set offset(1) 0.8
+    set offset(0) 1.6
+    set offset(h) 1.6
+
+    # vertical plan: switches, channel, array
+    set ytap 0.6
+    set yswitch 1.3
+    set tracks {}
+    foreach bit {h 0 1 2 3 4} {lappend tracks b$bit}
+    lappend tracks vbank vss
+    foreach bank {A B C D} {
+        foreach bit $bits {lappend tracks $bank$bit}
+    }
+    set y [expr {$yswitch + 2.0 + 0.37 + 1.0}]
+    foreach track $tracks {
+        set ytrack($track) $y
+        set reach($track) {}
+        set y [expr {$y + 0.6}]
+    }
+    set ybottom [expr {$y + 0.6}]
+    set y0 [expr {$ybottom + 1.4 + 1.89 + $pitch}]
+    set pitch_switch 2.2
+    set count 24
+    set width [expr {max(9 * $pitch + 8.0, $count * $pitch_switch + 4.0)}]
+    set x0 [expr {($width - 9 * $pitch) / 2.0}]
+
+    # units and bottom plates
+    for {set column -1} {$column <= 8} {incr column} {
+        set x [expr {$x0 + ($column + 1) * $pitch}]
+        set xc($column) $x
+        for {set row -1} {$row <= 29} {incr row} {
+            set y [expr {$y0 + $row * $pitch}]
+            set yr($row) $y
+            set dummy [expr {$column < 0 || $column > 7 || $row < 0 || $row > 28}]
+            if {!$dummy && $row == 28 && $column >= 4} {
+                # the kit cell's own top contact is too short for a cut on a 1.29 um plate
+                place $half $x $y
+                rect mimcc [expr {$x - 0.9}] [expr {$y - 0.6}] [expr {$x + 0.9}] [expr {$y + 0.6}]
+            } else {
+                place $unit $x $y
+            }
+        }
+    }
+    for {set column -1} {$column <= 8} {incr column} {
+        set x $xc($column)
+        for {set row -1} {$row < 29} {incr row} {
+            set side [expr {$column < 0 || $column > 7}]
+            if {$side || $row < 0 || ($row < 28 && [bank_row_net $row $column] eq [bank_row_net [expr {$row + 1}] $column])} {
+                rect m5 [expr {$x - 1.89}] [expr {$yr($row) + 1.8}] [expr {$x + 1.89}] [expr {$yr([expr {$row + 1}]) - 1.8}]
+            }
+        }
+        if {$column < 8} {
+            rect m5 [expr {$x + 1.8}] [expr {$yr(-1) - 1.89}] [expr {$xc([expr {$column + 1}]) - 1.8}] [expr {$yr(-1) + 1.89}]
+        }
+    }
+
+    # bottom plate contacts, one for each run, and the metal4 lines down to the channel
+    for {set column 0} {$column <= 7} {incr column} {
+        set x $xc($column)
+        set bank [lindex $banks $column]
+        foreach {bit yvia} [list 4 [expr {($yr(16) + $yr(17)) / 2.0}] 3 [expr {($yr(22) + $yr(23)) / 2.0}] \
+            2 [expr {($yr(25) + $yr(26)) / 2.0}] 1 [expr {$yr(27) - 1.99}] \
+            [expr {$column < 4 ? "0" : "h"}] [expr {$yr(28) - ($column < 4 ? 1.99 : 1.345)}]] {
+            set xl [expr {$x + $offset($bit)}]
+            if {$bit in {1 0 h}} {
+                rect m5 [expr {$xl - 0.19}] [expr {$yvia - 0.2}] [expr {$xl + 0.19}] [expr {$yvia + 0.2}]
+            }
+            via 4 $xl $yvia
+            vwire m4 $xl $yvia $ytrack($bank$bit)
+            via 3 $xl $ytrack($bank$bit)
+            lappend reach($bank$bit) $xl
+        }
+    }
+
+    # top plates: a stripe of topmetal1 down each bank column, landing on metal5 above the top dummy
+    set ylanding [expr {$yr(29) + 1.89}]
+    for {set column 0} {$column <= 7} {incr column} {
+        set x $xc($column)
+        rect m6 [expr {$x - 1.09}] [expr {$yr(0) - 1.09}] [expr {$x + 1.09}] [expr {$ylanding + 1.4}]
+        rect m5 [expr {$x - 1.89}] [expr {$ylanding - 0.1}] [expr {$x + 1.89}] [expr {$ylanding + 1.3}]
+        rect via5 [expr {$x - 0.31}] [expr {$ylanding + 0.36}] [expr {$x + 0.31}] [expr {$ylanding + 0.98}]
+        set xs [expr {$x - 1.45}]
+        via 4 $xs [expr {$ylanding + 0.67}]
+        vwire m4 $xs [expr {$ylanding + 0.67}] [expr {$ylanding + 2.0}]
+        lappend top_stubs [lindex $banks $column] $xs
+    }
+    set top [expr {$ylanding + 2.0}]
+
+    # dummy ring at vss: topmetal1 over the side columns and the bottom row, landing below
+    set ylow [expr {$yr(-1) - 1.89}]
+    foreach column {-1 8} {
+        set x $xc($column)
+        rect m6 [expr {$x - 1.09}] [expr {$ylow - 1.45}] [expr {$x + 1.09}] [expr {$yr(29) + 1.09}]
+    }
+    rect m6 [expr {$xc(-1) - 1.09}] [expr {$ylow - 1.45}] [expr {$xc(8) + 1.09}] [expr {$yr(-1) + 1.09}]
+    rect m5 [expr {$xc(-1) - 1.89}] [expr {$ylow - 1.45}] [expr {$xc(8) + 1.89}] $ylow
+    foreach column {-1 8} {
+        set x $xc($column)
+        rect via5 [expr {$x - 0.31}] [expr {$ylow - 1.0}] [expr {$x + 0.31}] [expr {$ylow - 0.38}]
+        via 4 [expr {$x + 1.2}] [expr {$ylow - 0.7}]
+        vwire m4 [expr {$x + 1.2}] [expr {$ylow - 0.7}] $ytrack(vss)
+        via 3 [expr {$x + 1.2}] $ytrack(vss)
+    }
+
+    # plate switches
+    set xfirst [expr {$width / 2.0 - ($count - 1) * $pitch_switch / 2.0 - 0.3}]
+    set index 0
+    foreach bank {A B C D} {
+        foreach bit $bits {
+            set x [expr {$xfirst + $index * $pitch_switch}]
+            set w $switch_width($bit)
+            set origin [mos_origin $yswitch $w]
+            place $switch_cell($bit) $x $origin
+            set ys [expr {$origin - 0.095}]
+            strip [contact $x 0.5 1 0] $ys $ytrack($bank$bit)
+            lappend reach($bank$bit) [contact $x 0.5 1 0]
+            strip [contact $x 0.5 1 1] $ys $ytrack(vbank)
+            lappend reach(vbank) [contact $x 0.5 1 1]
+            lappend reach(b$bit) [gate_riser $x [contact $x 0.5 1 1] [expr {$ys + $w / 2.0 + 0.22}] $ytrack(b$bit)]
+            incr index
+        }
+    }
+    tap p 0.5 $ytap [expr {$width - 0.5}]
+    foreach x [list 0.8 [expr {$width - 0.8}]] {
+        via 1 $x $ytap
+        strip $x $ytap $ytrack(vss)
+        lappend reach(vss) $x
+    }
+
+    # channel tracks; the shared lines reach both edges
+    foreach track $tracks {
+        set xs $reach($track)
+        if {$track in {vss vbank b4 b3 b2 b1 b0 bh}} {
+            lappend xs 0.2 [expr {$width - 0.2}]
+        }
+        hwire m3 $ytrack($track) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+
+    set ports($name) [dict create width $width height $top top $top_stubs \
+        vss $ytrack(vss) vbank $ytrack(vbank) b4 $ytrack(b4) b3 $ytrack(b3) b2 $ytrack(b2) \
+        b1 $ytrack(b1) b0 $ytrack(b0) bh $ytrack(bh)]
+}
+
+# summer: input cell and load cell facing a channel, bias filters and their capacitors above
+
+proc summer_cell {name} {
+    global ports
+    set cell_r [device rhigh w 0.5 l 25.25 m 1 nx 1 guard 0 bar 0 doports 0]
+    set cell_cp [device cap_cmim w 36.5 l 36.5 doports 0]
+    set cell_cn [device cap_cmim w 26 l 26 doports 0]
+
+    load $name
+    box values 0 0 0 0
+
+    set wg [dict get $ports(gm_sum) width]
+    set hg [dict get $ports(gm_sum) height]
+    set names {vp vn vss vdd vtune vpq vnq in1 in2 out}
+    set k 0
+    foreach net $names {
+        set line($net) [expr {$wg + 1.0 + $k * 1.0}]
+        incr k
+    }
+    set wm [expr {$k * 1.0 + 1.0}]
+    set width [expr {2 * $wg + $wm}]
+
+    place gm_sum 0 0
+    place gm_sum $width 0 h
+    set pb [expr {$hg + 2.5}]
+    set height [expr {$pb + 37.7 + 1.0}]
+
+    # ports of both cells to the channel lines
+    set low($wg) {}
+    foreach {port net_left net_right} {out out out in1 in1 out in2 in2 out vp vpq vpq vn vnq vnq \
+        vss vss vss vdd vdd vdd vtune vtune vtune} {
+        set y [dict get $ports(gm_sum) $port]
+        hwire m3 $y $wg $line($net_left)
+        via 3 $line($net_left) $y
+        hwire m3 $y [expr {$wg + $wm}] $line($net_right)
+        via 3 $line($net_right) $y
+        lappend low($net_left) $y
+        lappend low($net_right) $y
+    }
+
+    # bias filter resistors, four segments each
+    set xr [expr {0.8 + 13.24}]
+    foreach {resistor from to base} [list rp vp vpq [expr {$pb + 0.6}] rn vn vnq [expr {$pb + 7.1}]] {
+        for {set k 0} {$k < 4} {incr k} {
+            set yk [expr {$base + $k * 1.5}]
+            place $cell_r $xr $yk 90
+            set ends($k) $yk
+            foreach xe [list [expr {$xr - 12.905}] [expr {$xr + 12.905}]] {
+                rect m2 [expr {$xe - 0.2}] [expr {$yk - 0.2}] [expr {$xe + 0.2}] [expr {$yk + 0.2}]
+            }
+        }
+        set right [expr {$xr + 12.905}]
+        set left [expr {$xr - 12.905}]
+        vwire m1 $right $ends(0) $ends(1) 0.3
+        vwire m1 $left $ends(1) $ends(2) 0.3
+        vwire m1 $right $ends(2) $ends(3) 0.3
+        foreach {net k} [list $from 0 $to 3] {
+            via 2 $left $ends($k)
+            hwire m3 $ends($k) $left $line($net)
+            via 3 $line($net) $ends($k)
+            lappend low($net) $ends($k)
+        }
+    }
+
+    # vp filter capacitor to vdd
+    set xcp [expr {29.0 + 18.85}]
+    set ycp [expr {$pb + 18.85}]
+    place $cell_cp $xcp $ycp
+    rect m5 [expr {$line(vdd) - 0.19}] [expr {$pb - 0.55}] [expr {$line(vdd) + 0.19}] $pb
+    via 4 $line(vdd) [expr {$pb - 0.35}]
+    lappend low(vdd) [expr {$pb - 0.35}]
+    set x $line(vpq)
+    rect m6 [expr {$x - 0.82}] [expr {$pb - 1.95}] [expr {$x + 0.82}] [expr {$pb + 2.0}]
+    rect m5 [expr {$x - 0.5}] [expr {$pb - 2.4}] [expr {$x + 0.5}] [expr {$pb - 0.9}]
+    rect via5 [expr {$x - 0.31}] [expr {$pb - 1.61}] [expr {$x + 0.31}] [expr {$pb - 0.99}]
+    via 4 $x [expr {$pb - 2.05}]
+    lappend low(vpq) [expr {$pb - 2.05}]
+
+    # vn filter capacitor to vss
+    set xcn [expr {67.3 + 13.6}]
+    place $cell_cn $xcn [expr {$pb + 13.6}]
+    set xs [expr {$xcn - 12.6}]
+    rect m5 [expr {$xs - 0.19}] [expr {$pb - 0.55}] [expr {$xs + 0.19}] $pb
+    via 4 $xs [expr {$pb - 0.35}]
+    vwire m4 $xs [expr {$pb - 0.35}] [expr {$pb - 0.9}]
+    via 3 $xs [expr {$pb - 0.9}]
+    hwire m3 [expr {$pb - 0.9}] $xs $line(vss)
+    via 3 $line(vss) [expr {$pb - 0.9}]
+    lappend low(vss) [expr {$pb - 0.9}]
+    set x [expr {$xcn - 10.6}]
+    rect m6 [expr {$x - 0.82}] [expr {$pb - 1.95}] [expr {$x + 0.82}] [expr {$pb + 2.0}]
+    rect m5 [expr {$x - 0.5}] [expr {$pb - 2.4}] [expr {$x + 0.5}] [expr {$pb - 0.9}]
+    rect via5 [expr {$x - 0.31}] [expr {$pb - 1.61}] [expr {$x + 0.31}] [expr {$pb - 0.99}]
+    via 4 $x [expr {$pb - 2.05}]
+    vwire m4 $x [expr {$pb - 2.05}] [expr {$pb - 1.6}]
+    via 3 $x [expr {$pb - 1.6}]
+    hwire m3 [expr {$pb - 1.6}] $x $line(vnq)
+    via 3 $line(vnq) [expr {$pb - 1.6}]
+    lappend low(vnq) [expr {$pb - 1.6}]
+
+    # channel lines; the shared ones run up to the top edge
+    foreach net $names {
+        set ys $low($net)
+        if {$net ni {vpq vnq}} {
+            lappend ys $height
+        }
+        vwire m4 $line($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    }
+
+    set ports($name) [dict create width $width height $height]
+    foreach net $names {
+        dict set ports($name) $net $line($net)
+    }
+}
+
+# labelled port on a small piece of metal in the top cell
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    box values [snap [expr {$x - 0.19}]]um [snap [expr {$y - 0.19}]]um [snap [expr {$x + 0.19}]]um [snap [expr {$y + 0.19}]]um
+    label $name c $layer
+    port make
+}
+
+proc core_cell {} {
+    global ports
+
+    gm_cell gm_in {0.55 0.55 0.55 0.54 0.54 0.54} {0.44 0.44} 8 5 3.32 5 9.96
+    gm_cell gm_loss {0.48 0.48} {0.43 0.43} 8 2 3.64 2 10.92
+    gm_cell gm_int {0.43 0.43 0.42} {0.48 0.48} 8 3 2.99 3 8.96
+    gm_cell gm_inv {0.6} {0.6} 8 2 2.4 2 7.2
+    gm_cell gm_sum {0.5} {0.5} 12 1 2.67 1 8
+    bank_cell bank
+    summer_cell summer
+
+    load core
+    box values 0 0 0 0
+
+    # floorplan
+    set stack {gm_in gm_loss gm_int gm_inv}
+    set wg 0
+    foreach cell $stack {
+        set wg [expr {max($wg, [dict get $ports($cell) width])}]
+    }
+    set lines {vss vdd vtune vp vn in tone inverse a out}
+    set wc [expr {[llength $lines] + 1.0}]
+    set wb [dict get $ports(bank) width]
+    set hb [dict get $ports(bank) height]
+    set ws [dict get $ports(summer) width]
+    set hs [dict get $ports(summer) height]
+    set width [expr {max(2 * ($wg + $wc + 2.0) + $wb, 2 * $ws + 4.0)}]
+    set axis [expr {$width / 2.0}]
+    set edge(p) [expr {$axis - $wb / 2.0 - 2.0 - $wc}]
+    set edge(n) [expr {$axis + $wb / 2.0 + 2.0 + $wc}]
+    set k 0
+    foreach net $lines {
+        set line(p,$net) [expr {$edge(p) + 1.0 + $k}]
+        set line(n,$net) [expr {$edge(n) - 1.0 - $k}]
+        set reach(p,$net) {}
+        set reach(n,$net) {}
+        incr k
+    }
+
+    set summer_tracks {tone outp outn vp vn vtune vdd vss}
+    set y [expr {$hs + 1.0}]
+    foreach net $summer_tracks {
+        set track($net) $y
+        set span($net) {}
+        set y [expr {$y + 0.6}]
+    }
+    set yu [expr {$y + 1.0}]
+
+    # summers: sum on the p side, its replica mirrored on the n side
+    set xsum [expr {$axis - 2.0 - $ws}]
+    set xref [expr {$axis + 2.0 + $ws}]
+    place summer $xsum 0
+    place summer $xref 0 h
+    foreach {origin sign in1 in2 out} [list $xsum 1 outp outn sum $xref -1 tone vcm sumref] {
+        foreach {net target} [list in1 $in1 in2 $in2 vp vp vn vn vtune vtune vdd vdd vss vss out $out] {
+            set x [expr {$origin + $sign * [dict get $ports(summer) $net]}]
+            if {[info exists track($target)]} {
+                vwire m4 $x $hs $track($target)
+                via 3 $x $track($target)
+                lappend span($target) $x
+            } else {
+                vwire m4 $x [expr {$hs - 2.0}] [expr {$hs + 0.5}]
+                pin $target m4 $x $hs
+            }
+        }
+    }
+
+    # biquad transconductors, the n side mirrored
+    set wiring {
+        gm_in {out a in1 in in2 tone}
+        gm_loss {out a in1 a in2 inverse}
+        gm_int {out out in1 a in2 out}
+        gm_inv {out inverse in1 out in2 inverse}
+    }
+    set ybase [expr {$yu + 3.0}]
+    foreach cell $stack {
+        set cell_width [dict get $ports($cell) width]
+        place $cell [expr {$edge(p) - $cell_width}] $ybase
+        place $cell [expr {$edge(n) + $cell_width}] $ybase h
+        set connections [concat [dict get $wiring $cell] {vp vp vn vn vtune vtune vdd vdd vss vss}]
+        foreach {port net} $connections {
+            set y [expr {$ybase + [dict get $ports($cell) $port]}]
+            foreach side {p n} {
+                hwire m3 $y $edge($side) $line($side,$net)
+                via 3 $line($side,$net) $y
+                lappend reach($side,$net) $y
+            }
+        }
+        set ybase [expr {$ybase + [dict get $ports($cell) height] + 1.0}]
+    }
+
+    # plate array and switches
+    set xbank [expr {$axis - $wb / 2.0}]
+    place bank $xbank $yu
+    set yvss [expr {$yu + [dict get $ports(bank) vss]}]
+    foreach side {p n} {
+        hwire m3 $yvss [expr {$side eq "p" ? $xbank : $xbank + $wb}] $line($side,vss)
+        via 3 $line($side,vss) $yvss
+        lappend reach($side,vss) $yvss
+    }
+    foreach net {b4 b3 b2 b1 b0 bh vbank} {
+        pin $net m3 [expr {$xbank + 0.4}] [expr {$yu + [dict get $ports(bank) $net]}]
+    }
+
+    # integrating nodes from the top of the array to the side channels
+    set ytop [expr {max($yu + $hb, $ybase) + 1.0}]
+    set top_tracks {A out_p B out_n}
+    set k 0
+    foreach {bank side net} {A p a C p out B n a D n out} {
+        set yt [expr {$ytop + $k * 0.6}]
+        set xs [list $line($side,$net)]
+        foreach {name x} [dict get $ports(bank) top] {
+            if {$name eq $bank} {
+                set x [expr {$xbank + $x}]
+                vwire m4 $x [expr {$yu + $hb}] $yt
+                via 3 $x $yt
+                lappend xs $x
+            }
+        }
+        hwire m3 $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        via 3 $line($side,$net) $yt
+        lappend reach($side,$net) $yt
+        incr k
+    }
+
+    # side channel lines down to the summer channel
+    foreach side {p n} {
+        foreach net $lines {
+            set ys $reach($side,$net)
+            if {[info exists track($net)]} {
+                lappend ys $track($net)
+                via 3 $line($side,$net) $track($net)
+                lappend span($net) $line($side,$net)
+            }
+            if {$net eq "out"} {
+                set target [expr {$side eq "p" ? "outp" : "outn"}]
+                lappend ys $track($target)
+                via 3 $line($side,$net) $track($target)
+                lappend span($target) $line($side,$net)
+            }
+            if {$net eq "in"} {
+                lappend ys $yu
+            }
+            vwire m4 $line($side,$net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        }
+        pin in$side m4 $line($side,in) $yu
+        pin out$side m4 $line($side,out) [expr {$yu - 0.5}]
+    }
+    foreach net $summer_tracks {
+        hwire m3 $track($net) [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]
+    }
+    foreach net {tone vp vn vtune vdd vss} {
+        pin $net m3 $axis $track($net)
+    }
+
+    # inverted code lines, unused by the core
+    set k 0
+    foreach net {b4n b3n b2n b1n b0n bhn} {
+        pin $net m3 2.0 [expr {$ytop + $k * 0.8}]
+        incr k
+    }
+}
+
+# written into the working directory
+core_cell
+load core
+gds write core.gds
+quit -noprompt
