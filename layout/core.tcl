@@ -202,9 +202,9 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     set base [expr {$row_top + 0.9}]
     foreach net {x out gate drive vn vp in1 in2} {
         set track($net) $base
-        set base [expr {$base + 0.6}]
+        set base [expr {$base + 1.6}]
     }
-    set height [expr {$base + 0.4}]
+    set height [expr {$base - 0.8}]
     foreach net {x out gate drive vn vp in1 in2} {
         set reach($net) {}
     }
@@ -370,8 +370,10 @@ proc bank_cell {name} {
     load $name
     box values 0 0 0 0
 
+    # columns further apart than the rows: the stripes' coupling is most of the nodes' wiring
     set pitch 4.4
-    set banks {A B C D D C B A}
+    set pitch_x 6.6
+    set banks {A C B D D B C A}
     set bits {4 3 2 1 0 h}
     set offset(4) -1.6
     set offset(3) -0.8
@@ -393,18 +395,18 @@ proc bank_cell {name} {
     foreach track $tracks {
         set ytrack($track) $y
         set reach($track) {}
-        set y [expr {$y + 0.6}]
+        set y [expr {$y + 1.0}]
     }
-    set ybottom [expr {$y + 0.6}]
+    set ybottom [expr {$y + 0.2}]
     set y0 [expr {$ybottom + 1.4 + 1.89 + $pitch}]
     set pitch_switch 2.2
     set count 24
-    set width [expr {max(9 * $pitch + 8.0, $count * $pitch_switch + 4.0)}]
-    set x0 [expr {($width - 9 * $pitch) / 2.0}]
+    set width [expr {max(9 * $pitch_x + 8.0, $count * $pitch_switch + 4.0)}]
+    set x0 [expr {($width - 9 * $pitch_x) / 2.0}]
 
     # units and bottom plates
     for {set column -1} {$column <= 8} {incr column} {
-        set x [expr {$x0 + ($column + 1) * $pitch}]
+        set x [expr {$x0 + ($column + 1) * $pitch_x}]
         set xc($column) $x
         for {set row -1} {$row <= 29} {incr row} {
             set y [expr {$y0 + $row * $pitch}]
@@ -535,10 +537,10 @@ proc summer_cell {name} {
     set names {vp vn vss vdd vtune vpq vnq in1 in2 out}
     set k 0
     foreach net $names {
-        set line($net) [expr {$wg + 1.0 + $k * 1.0}]
+        set line($net) [expr {$wg + 1.5 + $k * 2.0}]
         incr k
     }
-    set wm [expr {$k * 1.0 + 1.0}]
+    set wm [expr {$k * 2.0 + 1.0}]
     set width [expr {2 * $wg + $wm}]
 
     place gm_sum 0 0
@@ -619,11 +621,11 @@ proc summer_cell {name} {
     via 3 $line(vnq) [expr {$pb - 1.6}]
     lappend low(vnq) [expr {$pb - 1.6}]
 
-    # channel lines; the shared ones run up to the top edge
+    # channel lines; the shared ones run down to the bottom edge
     foreach net $names {
         set ys $low($net)
         if {$net ni {vpq vnq}} {
-            lappend ys $height
+            lappend ys 0.0
         }
         vwire m4 $line($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     }
@@ -656,67 +658,55 @@ proc core_cell {} {
     load core
     box values 0 0 0 0
 
-    # floorplan
-    set stack {gm_in gm_loss gm_int gm_inv}
+    # floorplan: array in the middle, each side's transconductors in a stack facing it through a
+    # channel, the summers above
+    set stack {gm_inv gm_loss gm_int gm_in}
     set wg 0
+    set stack_height 0.0
     foreach cell $stack {
         set wg [expr {max($wg, [dict get $ports($cell) width])}]
+        set stack_height [expr {$stack_height + [dict get $ports($cell) height] + 1.0}]
     }
     set lines {vss vdd vtune vp vn in tone inverse a out}
-    set wc [expr {[llength $lines] + 1.0}]
+    set wc [expr {2.0 * [llength $lines] + 1.0}]
     set wb [dict get $ports(bank) width]
     set hb [dict get $ports(bank) height]
     set ws [dict get $ports(summer) width]
-    set hs [dict get $ports(summer) height]
     set width [expr {max(2 * ($wg + $wc + 2.0) + $wb, 2 * $ws + 4.0)}]
     set axis [expr {$width / 2.0}]
     set edge(p) [expr {$axis - $wb / 2.0 - 2.0 - $wc}]
     set edge(n) [expr {$axis + $wb / 2.0 + 2.0 + $wc}]
     set k 0
     foreach net $lines {
-        set line(p,$net) [expr {$edge(p) + 1.0 + $k}]
-        set line(n,$net) [expr {$edge(n) - 1.0 - $k}]
+        set line(p,$net) [expr {$edge(p) + 1.5 + 2.0 * $k}]
+        set line(n,$net) [expr {$edge(n) - 1.5 - 2.0 * $k}]
         set reach(p,$net) {}
         set reach(n,$net) {}
         incr k
     }
 
-    set summer_tracks {tone outp outn vp vn vtune vdd vss}
-    set y [expr {$hs + 1.0}]
-    foreach net $summer_tracks {
-        set track($net) $y
-        set span($net) {}
-        set y [expr {$y + 0.6}]
+    # plate array and switches
+    set yb 1.0
+    set xbank [expr {$axis - $wb / 2.0}]
+    place bank $xbank $yb
+    set yvss [expr {$yb + [dict get $ports(bank) vss]}]
+    foreach side {p n} {
+        hwire m3 $yvss [expr {$side eq "p" ? $xbank : $xbank + $wb}] $line($side,vss)
+        via 3 $line($side,vss) $yvss
+        lappend reach($side,vss) $yvss
     }
-    set yu [expr {$y + 1.0}]
-
-    # summers: sum on the p side, its replica mirrored on the n side
-    set xsum [expr {$axis - 2.0 - $ws}]
-    set xref [expr {$axis + 2.0 + $ws}]
-    place summer $xsum 0
-    place summer $xref 0 h
-    foreach {origin sign in1 in2 out} [list $xsum 1 outp outn sum $xref -1 tone vcm sumref] {
-        foreach {net target} [list in1 $in1 in2 $in2 vp vp vn vn vtune vtune vdd vdd vss vss out $out] {
-            set x [expr {$origin + $sign * [dict get $ports(summer) $net]}]
-            if {[info exists track($target)]} {
-                vwire m4 $x $hs $track($target)
-                via 3 $x $track($target)
-                lappend span($target) $x
-            } else {
-                vwire m4 $x [expr {$hs - 2.0}] [expr {$hs + 0.5}]
-                pin $target m4 $x $hs
-            }
-        }
+    foreach net {b4 b3 b2 b1 b0 bh vbank} {
+        pin $net m3 [expr {$xbank + 0.4}] [expr {$yb + [dict get $ports(bank) $net]}]
     }
 
-    # biquad transconductors, the n side mirrored
+    # biquad transconductors, the n side mirrored; the stack ends level with the array
     set wiring {
         gm_in {out a in1 in in2 tone}
         gm_loss {out a in1 a in2 inverse}
         gm_int {out out in1 a in2 out}
         gm_inv {out inverse in1 out in2 inverse}
     }
-    set ybase [expr {$yu + 3.0}]
+    set ybase [expr {max($yb + 3.0, $yb + $hb - $stack_height)}]
     foreach cell $stack {
         set cell_width [dict get $ports($cell) width]
         place $cell [expr {$edge(p) - $cell_width}] $ybase
@@ -733,30 +723,16 @@ proc core_cell {} {
         set ybase [expr {$ybase + [dict get $ports($cell) height] + 1.0}]
     }
 
-    # plate array and switches
-    set xbank [expr {$axis - $wb / 2.0}]
-    place bank $xbank $yu
-    set yvss [expr {$yu + [dict get $ports(bank) vss]}]
-    foreach side {p n} {
-        hwire m3 $yvss [expr {$side eq "p" ? $xbank : $xbank + $wb}] $line($side,vss)
-        via 3 $line($side,vss) $yvss
-        lappend reach($side,vss) $yvss
-    }
-    foreach net {b4 b3 b2 b1 b0 bh vbank} {
-        pin $net m3 [expr {$xbank + 0.4}] [expr {$yu + [dict get $ports(bank) $net]}]
-    }
-
     # integrating nodes from the top of the array to the side channels
-    set ytop [expr {max($yu + $hb, $ybase) + 1.0}]
-    set top_tracks {A out_p B out_n}
+    set ytop [expr {max($yb + $hb, $ybase) + 1.0}]
     set k 0
     foreach {bank side net} {A p a C p out B n a D n out} {
-        set yt [expr {$ytop + $k * 0.6}]
+        set yt [expr {$ytop + $k * 2.0}]
         set xs [list $line($side,$net)]
         foreach {name x} [dict get $ports(bank) top] {
             if {$name eq $bank} {
                 set x [expr {$xbank + $x}]
-                vwire m4 $x [expr {$yu + $hb}] $yt
+                vwire m4 $x [expr {$yb + $hb}] $yt
                 via 3 $x $yt
                 lappend xs $x
             }
@@ -767,28 +743,46 @@ proc core_cell {} {
         incr k
     }
 
-    # side channel lines down to the summer channel
+    # summer channel and the summers above it: sum on the p side, its replica mirrored
+    set summer_tracks {tone outp outn vp vn vtune vdd vss}
+    set y [expr {$ytop + 4 * 2.0 + 0.5}]
+    foreach net $summer_tracks {
+        set track($net) $y
+        set span($net) {}
+        set y [expr {$y + 2.0}]
+    }
+    set ysum [expr {$y + 0.5}]
+    set xsum [expr {$axis - 2.0 - $ws}]
+    set xref [expr {$axis + 2.0 + $ws}]
+    place summer $xsum $ysum
+    place summer $xref $ysum h
+    foreach {origin sign in1 in2 out} [list $xsum 1 outp outn sum $xref -1 tone vcm sumref] {
+        foreach {net target} [list in1 $in1 in2 $in2 vp vp vn vn vtune vtune vdd vdd vss vss out $out] {
+            set x [expr {$origin + $sign * [dict get $ports(summer) $net]}]
+            if {[info exists track($target)]} {
+                vwire m4 $x $ysum $track($target)
+                via 3 $x $track($target)
+                lappend span($target) $x
+            } else {
+                pin $target m4 $x $ysum
+            }
+        }
+    }
+
+    # side channel lines up to the summer channel
     foreach side {p n} {
         foreach net $lines {
             set ys $reach($side,$net)
-            if {[info exists track($net)]} {
-                lappend ys $track($net)
-                via 3 $line($side,$net) $track($net)
-                lappend span($net) $line($side,$net)
-            }
-            if {$net eq "out"} {
-                set target [expr {$side eq "p" ? "outp" : "outn"}]
+            set target [expr {$net eq "out" ? "out$side" : $net}]
+            if {[info exists track($target)]} {
                 lappend ys $track($target)
                 via 3 $line($side,$net) $track($target)
                 lappend span($target) $line($side,$net)
             }
-            if {$net eq "in"} {
-                lappend ys $yu
-            }
             vwire m4 $line($side,$net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         }
-        pin in$side m4 $line($side,in) $yu
-        pin out$side m4 $line($side,out) [expr {$yu - 0.5}]
+        pin in$side m4 $line($side,in) [lindex $reach($side,in) 0]
+        pin out$side m4 $line($side,out) [tcl::mathfunc::min {*}$reach($side,out)]
     }
     foreach net $summer_tracks {
         hwire m3 $track($net) [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]
