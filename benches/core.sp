@@ -6,8 +6,9 @@ Vilcor core alone: biq2 phase and tone levels at the tone frequency, code 14 wit
 .include $ROOT/cells/buffer.spice
 .include $ROOT/cells/phase_det.spice
 .include $ROOT/cells/limiter.spice
-* floating bank plates stall the operating point; 1 Tohm to ground settles it
-.option rshunt=1e12
+* floating bank plates stall the operating point; 1 Tohm to ground settles it. The extracted
+* netlist also holds each resistor body as a net of capacitors only, and converges with gmin at 10 pS.
+.option rshunt=1e12 gmin=1e-11
 
 vsup supply 0 {vdd}
 rsup supply vdd 0.5
@@ -47,7 +48,9 @@ cdetn detn 0 20f
 .nodeset v(toneac)=2.05 v(outp)=2.08 v(outn)=2.08 v(sum)=2.06 v(sumref)=2.08
 
 .control
-* no op of its own: a second operating point from the first one's solution does not converge
+* no op of its own: a second operating point from the first one's solution does not converge.
+* The transient fallback runs 100 us in 1 us steps, long enough for the bias filters to settle.
+optran 1 1 1 1u 100u 0
 ac lin 1 2.72meg 2.72meg
 * biq2's own phase from its tone input; quadrature at the calibrated code
 let biq2_phase_deg = 57.29578*ph(v(outp)/v(toneac))

@@ -132,14 +132,10 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     set ytap 10.0
     set yrow 10.7
 
-    # horizontal plan of the row
-    set x 1.2
-    set xs [expr {$x + $lt / 2.0 + 0.34}]
-    set x [expr {$xs + $lt / 2.0 + 0.34 + 1.2}]
-    set x5 [expr {$x + 4.34}]
-    set x [expr {$x5 + 4.19 + 0.8 + 1.2}]
-    set x3 [expr {$x + $nf3 * 0.44 + 0.15}]
-    set nmos_end [expr {$x3 + $nf3 * 0.44 + 0.8}]
+    # horizontal plan of the row, from the outer edge: a_v sink and amplifier, output sources,
+    # cascode, and the triode inputs at the inner edge where the ports leave
+    set x5 [expr {1.2 + 4.34}]
+    set nmos_end [expr {$x5 + 4.19 + 0.8}]
     set well4_left [expr {$nmos_end + 1.5}]
     set x4 [expr {$well4_left + 0.8 + 2.03}]
     set well4_right [expr {$x4 + 2.03 + 0.8}]
@@ -147,7 +143,9 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     set x8 [expr {$well6_left + 0.8 + 2.34}]
     set x6 [expr {$x8 + 2.19 + 0.8 + 1.2 + $nf6 * 2.19 + 0.15}]
     set well6_right [expr {$x6 + $nf6 * 2.19 + 0.15 + 0.8}]
-    set width [expr {max($well6_right + 1.0, 37.0)}]
+    set x3 [expr {$well6_right + 1.5 + $nf3 * 0.44 + 0.15}]
+    set xs [expr {$x3 + $nf3 * 0.44 + 0.8 + 1.2 + $lt / 2.0 + 0.34}]
+    set width [expr {max($xs + $lt / 2.0 + 0.34 + 1.2, 40.0)}]
 
     # triode stack, m2 fingers at the bottom
     set y $yrow
@@ -270,6 +268,7 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
 
     # taps and wells
     tap p 0.6 $ytap [expr {$well4_left - 1.0}]
+    tap p [expr {$well6_right + 1.0}] $ytap [expr {$width - 0.6}]
     set well_bottom [expr {$ytap - 0.85}]
     set well_top [expr {$row_top + 0.5}]
     rect nwell $well4_left $well_bottom $well4_right $well_top
@@ -370,17 +369,18 @@ proc bank_cell {name} {
     load $name
     box values 0 0 0 0
 
-    # columns further apart than the rows: the stripes' coupling is most of the nodes' wiring
+    # a grounded topmetal1 shield between columns gives every column the same neighbours and
+    # keeps the two sides' integrating nodes from coupling
     set pitch 4.4
-    set pitch_x 6.6
-    set banks {A C B D D B C A}
+    set pitch_x 10.0
+    set banks {A B C D D C B A}
     set bits {4 3 2 1 0 h}
-    set offset(4) -1.6
-    set offset(3) -0.8
+    set offset(4) -2.8
+    set offset(3) -1.4
     set offset(2) 0.0
-    set offset(1) 0.8
-    set offset(0) 1.6
-    set offset(h) 1.6
+    set offset(1) 1.4
+    set offset(0) 2.8
+    set offset(h) 2.8
 
     # vertical plan: switches, channel, array
     set ytap 0.6
@@ -442,9 +442,7 @@ proc bank_cell {name} {
             2 [expr {($yr(25) + $yr(26)) / 2.0}] 1 [expr {$yr(27) - 1.99}] \
             [expr {$column < 4 ? "0" : "h"}] [expr {$yr(28) - ($column < 4 ? 1.99 : 1.345)}]] {
             set xl [expr {$x + $offset($bit)}]
-            if {$bit in {1 0 h}} {
-                rect m5 [expr {$xl - 0.19}] [expr {$yvia - 0.2}] [expr {$xl + 0.19}] [expr {$yvia + 0.2}]
-            }
+            rect m5 [expr {min($x, $xl) - 0.19}] [expr {$yvia - 0.2}] [expr {max($x, $xl) + 0.19}] [expr {$yvia + 0.2}]
             via 4 $xl $yvia
             vwire m4 $xl $yvia $ytrack($bank$bit)
             via 3 $xl $ytrack($bank$bit)
@@ -473,6 +471,10 @@ proc bank_cell {name} {
         rect m6 [expr {$x - 1.09}] [expr {$ylow - 1.45}] [expr {$x + 1.09}] [expr {$yr(29) + 1.09}]
     }
     rect m6 [expr {$xc(-1) - 1.09}] [expr {$ylow - 1.45}] [expr {$xc(8) + 1.09}] [expr {$yr(-1) + 1.09}]
+    for {set column -1} {$column <= 7} {incr column} {
+        set x [expr {($xc($column) + $xc([expr {$column + 1}])) / 2.0}]
+        rect m6 [expr {$x - 0.82}] [expr {$ylow - 1.45}] [expr {$x + 0.82}] [expr {$ylanding + 1.4}]
+    }
     rect m5 [expr {$xc(-1) - 1.89}] [expr {$ylow - 1.45}] [expr {$xc(8) + 1.89}] $ylow
     foreach column {-1 8} {
         set x $xc($column)
@@ -658,8 +660,8 @@ proc core_cell {} {
     load core
     box values 0 0 0 0
 
-    # floorplan: array in the middle, each side's transconductors in a stack facing it through a
-    # channel, the summers above
+    # floorplan, symmetric about a vertical axis: array in the middle, each side's transconductors
+    # in a stack facing it through a channel, the summer above and its replica below
     set stack {gm_inv gm_loss gm_int gm_in}
     set wg 0
     set stack_height 0.0
@@ -672,7 +674,8 @@ proc core_cell {} {
     set wb [dict get $ports(bank) width]
     set hb [dict get $ports(bank) height]
     set ws [dict get $ports(summer) width]
-    set width [expr {max(2 * ($wg + $wc + 2.0) + $wb, 2 * $ws + 4.0)}]
+    set hs [dict get $ports(summer) height]
+    set width [expr {max(2 * ($wg + $wc + 2.0) + $wb, $ws + 2.0)}]
     set axis [expr {$width / 2.0}]
     set edge(p) [expr {$axis - $wb / 2.0 - 2.0 - $wc}]
     set edge(n) [expr {$axis + $wb / 2.0 + 2.0 + $wc}]
@@ -685,8 +688,28 @@ proc core_cell {} {
         incr k
     }
 
+    # replica summer at the bottom, upside down so that its lines leave at its top edge
+    set xsummer [expr {$axis - $ws / 2.0}]
+    place summer $xsummer $hs v
+    set y [expr {$hs + 1.0}]
+    foreach net {tone vp vn vtune vdd vss} {
+        set track(low,$net) $y
+        set span(low,$net) {}
+        set y [expr {$y + 2.0}]
+    }
+    foreach {net target} {in1 tone in2 vcm out sumref vp vp vn vn vtune vtune vdd vdd vss vss} {
+        set x [expr {$xsummer + [dict get $ports(summer) $net]}]
+        if {[info exists track(low,$target)]} {
+            vwire m4 $x $hs $track(low,$target)
+            via 3 $x $track(low,$target)
+            lappend span(low,$target) $x
+        } else {
+            pin $target m4 $x $hs
+        }
+    }
+
     # plate array and switches
-    set yb 1.0
+    set yb [expr {$y + 1.0}]
     set xbank [expr {$axis - $wb / 2.0}]
     place bank $xbank $yb
     set yvss [expr {$yb + [dict get $ports(bank) vss]}]
@@ -724,71 +747,78 @@ proc core_cell {} {
     }
 
     # integrating nodes from the top of the array to the side channels
+    # A and C are the p side's, B and D their n side partners; each track is drawn as long as
+    # the mirror image of its partner's, so that both sides carry the same wire
     set ytop [expr {max($yb + $hb, $ybase) + 1.0}]
     set k 0
     foreach {bank side net} {A p a C p out B n a D n out} {
-        set yt [expr {$ytop + $k * 2.0}]
+        set yt($bank) [expr {$ytop + $k * 2.0}]
         set xs [list $line($side,$net)]
         foreach {name x} [dict get $ports(bank) top] {
             if {$name eq $bank} {
                 set x [expr {$xbank + $x}]
-                vwire m4 $x [expr {$yb + $hb}] $yt
-                via 3 $x $yt
+                vwire m4 $x [expr {$yb + $hb}] $yt($bank)
+                via 3 $x $yt($bank)
                 lappend xs $x
             }
         }
-        hwire m3 $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-        via 3 $line($side,$net) $yt
-        lappend reach($side,$net) $yt
+        set extent($bank) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        via 3 $line($side,$net) $yt($bank)
+        lappend reach($side,$net) $yt($bank)
         incr k
     }
+    foreach {bank partner} {A B B A C D D C} {
+        lassign $extent($bank) left right
+        lassign $extent($partner) partner_left partner_right
+        set left [expr {min($left, 2 * $axis - $partner_right)}]
+        set right [expr {max($right, 2 * $axis - $partner_left)}]
+        hwire m3 $yt($bank) $left $right
+    }
 
-    # summer channel and the summers above it: sum on the p side, its replica mirrored
-    set summer_tracks {tone outp outn vp vn vtune vdd vss}
+    # summer at the top, fed through a channel of its own
     set y [expr {$ytop + 4 * 2.0 + 0.5}]
-    foreach net $summer_tracks {
-        set track($net) $y
-        set span($net) {}
+    foreach net {outp outn vp vn vtune vdd vss} {
+        set track(high,$net) $y
+        set span(high,$net) {}
         set y [expr {$y + 2.0}]
     }
+    # its two inputs straddle the axis, so that outp and outn reach them alike
     set ysum [expr {$y + 0.5}]
-    set xsum [expr {$axis - 2.0 - $ws}]
-    set xref [expr {$axis + 2.0 + $ws}]
+    set xsum [expr {$axis - ([dict get $ports(summer) in1] + [dict get $ports(summer) in2]) / 2.0}]
     place summer $xsum $ysum
-    place summer $xref $ysum h
-    foreach {origin sign in1 in2 out} [list $xsum 1 outp outn sum $xref -1 tone vcm sumref] {
-        foreach {net target} [list in1 $in1 in2 $in2 vp vp vn vn vtune vtune vdd vdd vss vss out $out] {
-            set x [expr {$origin + $sign * [dict get $ports(summer) $net]}]
-            if {[info exists track($target)]} {
-                vwire m4 $x $ysum $track($target)
-                via 3 $x $track($target)
-                lappend span($target) $x
-            } else {
-                pin $target m4 $x $ysum
-            }
+    foreach {net target} {in1 outp in2 outn out sum vp vp vn vn vtune vtune vdd vdd vss vss} {
+        set x [expr {$xsum + [dict get $ports(summer) $net]}]
+        if {[info exists track(high,$target)]} {
+            vwire m4 $x $ysum $track(high,$target)
+            via 3 $x $track(high,$target)
+            lappend span(high,$target) $x
+        } else {
+            pin $target m4 $x $ysum
         }
     }
 
-    # side channel lines up to the summer channel
+    # side channel lines to the channels above and below
     foreach side {p n} {
         foreach net $lines {
             set ys $reach($side,$net)
-            set target [expr {$net eq "out" ? "out$side" : $net}]
-            if {[info exists track($target)]} {
-                lappend ys $track($target)
-                via 3 $line($side,$net) $track($target)
-                lappend span($target) $line($side,$net)
+            foreach level {low high} {
+                set target [expr {$net eq "out" ? "out$side" : $net}]
+                if {[info exists track($level,$target)]} {
+                    lappend ys $track($level,$target)
+                    via 3 $line($side,$net) $track($level,$target)
+                    lappend span($level,$target) $line($side,$net)
+                }
             }
             vwire m4 $line($side,$net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         }
         pin in$side m4 $line($side,in) [lindex $reach($side,in) 0]
         pin out$side m4 $line($side,out) [tcl::mathfunc::min {*}$reach($side,out)]
     }
-    foreach net $summer_tracks {
-        hwire m3 $track($net) [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]
+    foreach name [array names span] {
+        hwire m3 $track($name) [tcl::mathfunc::min {*}$span($name)] [tcl::mathfunc::max {*}$span($name)]
     }
     foreach net {tone vp vn vtune vdd vss} {
-        pin $net m3 $axis $track($net)
+        pin $net m3 $axis $track(low,$net)
     }
 
     # inverted code lines, unused by the core
