@@ -26,7 +26,7 @@ proc vwire {layer x y1 y2 {width 0.38}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# via between metal level and level + 1; pads of 0.38 um meet the minimum area
+# via between metal level and level + 1, with pads of 0.38 um for the minimum area
 proc via {level x y} {
     set lower m$level
     set upper m[expr {$level + 1}]
@@ -92,7 +92,7 @@ proc strip {x y1 y2 {level 2}} {
     }
 }
 
-# gate contact brought out beside the last contact: m1 spur, via1, m2 riser to y2
+# gate contact brought out beside the last contact by an m1 spur and an m2 riser to y2
 proc gate_riser {xfrom xlast ygate y2} {
     set x [expr {$xlast + 0.65}]
     rect m1 $xfrom [expr {$ygate - 0.1}] [expr {$x + 0.15}] [expr {$ygate + 0.1}]
@@ -102,8 +102,8 @@ proc gate_riser {xfrom xlast ygate y2} {
     return $x
 }
 
-# transconductor: triode inputs f1 and f2 (finger widths) at length lt,
-# cascode of nf3 fingers of w3, output source of nf6 fingers of w6
+# transconductor with triode input fingers f1 and f2 of length lt, a cascode of nf3
+# fingers of w3 and an output source of nf6 fingers of w6
 proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     global ports
 
@@ -132,8 +132,8 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     set ytap 10.0
     set yrow 10.7
 
-    # horizontal plan of the row, from the outer edge: a_v sink and amplifier, output sources,
-    # cascode, and the triode inputs at the inner edge where the ports leave
+    # row from the outer edge with the a_v sink and amplifier, the output sources, the cascode,
+    # and the triode inputs at the inner edge where the ports leave
     set x5 [expr {1.2 + 4.34}]
     set nmos_end [expr {$x5 + 4.19 + 0.8}]
     set well4_left [expr {$nmos_end + 1.5}]
@@ -217,7 +217,7 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     strip $source_bus $stack_top $rail_vss
     via 1 $source_bus $ytap
 
-    # m5: drain to drive, source to vss, gate to vn
+    # m5 drain to drive, source to vss, gate to vn
     set ys5 [expr {$o5 - 0.095}]
     strip [contact $x5 8 1 0] $ys5 $track(drive)
     lappend reach(drive) [contact $x5 8 1 0]
@@ -225,7 +225,7 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     via 1 [contact $x5 8 1 1] $ytap
     lappend reach(vn) [gate_riser $x5 [contact $x5 8 1 1] [expr {$top5 + 0.22}] $track(vn)]
 
-    # m3: drains to out, sources to x, gate to gate
+    # m3 drains to out, sources to x, gate to gate
     set ys3 [expr {$o3 - 0.095}]
     for {set j 0} {$j <= $nf3} {incr j} {
         set net [expr {$j % 2 ? "x" : "out"}]
@@ -234,7 +234,7 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     }
     lappend reach(gate) [gate_riser $x3 [contact $x3 0.5 $nf3 $nf3] [expr {$top3 + 0.22}] $track(gate)]
 
-    # m4: drains to drive, source to vtune, gate to x
+    # m4 drains to drive, source to vtune, gate to x
     set ys4 [expr {$o4 - 0.095}]
     foreach j {0 2} {
         strip [contact $x4 1.5 2 $j] $ys4 $track(drive)
@@ -244,7 +244,7 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     via 1 [contact $x4 1.5 2 1] $ytap
     lappend reach(x) [gate_riser $x4 [contact $x4 1.5 2 2] [expr {$top4 + 0.22}] $track(x)]
 
-    # m8: drain to gate, source to vdd, gate to vp
+    # m8 drain to gate, source to vdd, gate to vp
     set ys8 [expr {$o8 - 0.095}]
     strip [contact $x8 4 1 0] $ys8 $track(gate)
     lappend reach(gate) [contact $x8 4 1 0]
@@ -252,7 +252,7 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     via 1 [contact $x8 4 1 1] $ytap
     lappend reach(vp) [gate_riser $x8 [contact $x8 4 1 1] [expr {$top8 + 0.22}] $track(vp)]
 
-    # m6: drains to out, sources to vdd, gate to vp
+    # m6 drains to out, sources to vdd, gate to vp
     set ys6 [expr {$o6 - 0.095}]
     for {set j 0} {$j <= $nf6} {incr j} {
         set xj [contact $x6 4 $nf6 $j]
@@ -305,7 +305,7 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     via 3 $riser_drive $track(drive)
     lappend reach(drive) $riser_drive
 
-    # a_v loop capacitor over the band: bottom plate to vss, top plate to drive
+    # a_v loop capacitor over the band, bottom plate to vss and top plate to drive
     set xm [expr {$xr + 14.36 + 0.5 + 2.6}]
     set ym [expr {$band + 0.6 + 2.25}]
     place $cell_c $xm $ym
@@ -323,7 +323,7 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     via 3 $xl $track(drive)
     lappend reach(drive) $xl
 
-    # tracks and rails; ports reach the inner edge
+    # tracks and rails, the ports reaching the inner edge
     foreach net {x out gate drive vn vp in1 in2} {
         set xs_net $reach($net)
         if {$net in {out vn vp in1 in2}} {
@@ -382,7 +382,7 @@ proc bank_cell {name} {
     set offset(0) 2.8
     set offset(h) 2.8
 
-    # vertical plan: switches, channel, array
+    # switches, their channel and the array from the bottom
     set ytap 0.6
     set yswitch 1.3
     set tracks {}
@@ -450,7 +450,7 @@ proc bank_cell {name} {
         }
     }
 
-    # top plates: a stripe of topmetal1 down each bank column, landing on metal5 above the top dummy
+    # top plates by a stripe of topmetal1 down each bank column, landing on metal5 above the top dummy
     set ylanding [expr {$yr(29) + 1.89}]
     for {set column 0} {$column <= 7} {incr column} {
         set x $xc($column)
@@ -464,7 +464,7 @@ proc bank_cell {name} {
     }
     set top [expr {$ylanding + 2.0}]
 
-    # dummy ring at vss: topmetal1 over the side columns and the bottom row, landing below
+    # dummy ring at vss, topmetal1 over the side columns and the bottom row, landing below
     set ylow [expr {$yr(-1) - 1.89}]
     foreach column {-1 8} {
         set x $xc($column)
@@ -509,7 +509,7 @@ proc bank_cell {name} {
         lappend reach(vss) $x
     }
 
-    # channel tracks; the shared lines reach both edges
+    # channel tracks, the shared lines reaching both edges
     foreach track $tracks {
         set xs $reach($track)
         if {$track in {vss vbank b4 b3 b2 b1 b0 bh}} {
@@ -523,7 +523,7 @@ proc bank_cell {name} {
         b1 $ytrack(b1) b0 $ytrack(b0) bh $ytrack(bh)]
 }
 
-# summer: input cell and load cell facing a channel, bias filters and their capacitors above
+# summer with its input cell and load cell facing a channel, bias filters and capacitors above
 
 proc summer_cell {name} {
     global ports
@@ -623,7 +623,7 @@ proc summer_cell {name} {
     via 3 $line(vnq) [expr {$pb - 1.6}]
     lappend low(vnq) [expr {$pb - 1.6}]
 
-    # channel lines; the shared ones run down to the bottom edge
+    # channel lines, the shared ones running down to the bottom edge
     foreach net $names {
         set ys $low($net)
         if {$net ni {vpq vnq}} {
@@ -660,8 +660,8 @@ proc core_cell {} {
     load core
     box values 0 0 0 0
 
-    # floorplan, symmetric about a vertical axis: array in the middle, each side's transconductors
-    # in a stack facing it through a channel, the summer above and its replica below
+    # floorplan symmetric about a vertical axis, with the array in the middle, each side's
+    # transconductors in a stack facing it through a channel, the summer above and its replica below
     set stack {gm_inv gm_loss gm_int gm_in}
     set wg 0
     set stack_height 0.0
@@ -722,7 +722,7 @@ proc core_cell {} {
         pin $net m3 [expr {$xbank + 0.4}] [expr {$yb + [dict get $ports(bank) $net]}]
     }
 
-    # biquad transconductors, the n side mirrored; the stack ends level with the array
+    # biquad transconductors, the n side mirrored, the stack ending level with the array
     set wiring {
         gm_in {out a in1 in in2 tone}
         gm_loss {out a in1 a in2 inverse}
@@ -747,8 +747,8 @@ proc core_cell {} {
     }
 
     # integrating nodes from the top of the array to the side channels
-    # A and C are the p side's, B and D their n side partners; each track is drawn as long as
-    # the mirror image of its partner's, so that both sides carry the same wire
+    # A and C are the p side's banks and B and D their n side partners. Each track is drawn as
+    # long as the mirror image of its partner's, so that both sides carry the same wire.
     set ytop [expr {max($yb + $hb, $ybase) + 1.0}]
     set k 0
     foreach {bank side net} {A p a C p out B n a D n out} {
