@@ -24,9 +24,10 @@ channel peaks within 1 % of 250 ns there.
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet, so the core is not
-extracted), from one `signoff run signoff/vilcor.toml` over the five corners of the limits file,
-with the estimated wire loads. The first eleven rows are the specification's, the rest the
+Every figure below comes from the schematic, from one `signoff run signoff/vilcor.toml` over the
+five corners of the limits file, with the estimated wire loads. The core is drawn and signed off
+on its own (signoff/core.toml, doc/notes/core-layout.md), but the channel benches do not use its
+extracted netlist yet. The first eleven rows are the specification's, the rest the
 project's own. The ENC is an estimate from .noise.
 
 | Row | Limit | tt | Worst corner | Bench |
@@ -58,12 +59,14 @@ reason. The figures are recorded in doc/design_review.rst beside the findings th
 ## Tools and commands
 
 The sign-off tool `signoff` is required, with ngspice 45, Icarus Verilog 13, tclsh 8.6 with
-tcltest and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is
+tcltest, Magic 8.3, KLayout's Python module (PYTHON_EXE) and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failed item is on the list of open items.
 
 | Command | Effect |
 |---|---|
 | `make channel` | builds the logic and runs the channel bench at tt with its figures |
+| `make layout` | draws the core with Magic into build/layout/core.gds |
+| `make layout-picture` | renders doc/core_layout.png from that GDS |
 | `make test` | builds the logic, runs the tcltest and Icarus tests and `signoff run` on every configuration (this is what .ci/run calls) |
 
 ## Files
@@ -75,5 +78,6 @@ signed off. SIGNOFF OPEN means that every failed item is on the list of open ite
 | rtl/ | cal_fsm in SystemVerilog |
 | benches/ | ngspice decks |
 | scripts/ | Tcl measurement scripts, with tcltest tests in tests/scripts/ |
-| signoff/ | the locked limits, the configuration and the list of open items |
+| layout/ | the Magic script that draws the core, and the GDS and picture scripts |
+| signoff/ | the locked limits, the configurations and the list of open items |
 | doc/ | the review table and design notes |
