@@ -29,7 +29,7 @@ proc channel::figures {table values} {
     set times [measure::column $table time]
     set out [measure::column $table vout]
     set csa [measure::column $table vcsa]
-    foreach key {release supply_v logic_v supply_step supply_step_v} {
+    foreach key {release supply_v logic_v supply_step supply_step_v tone_hz} {
         if {![dict exists $values $key]} {
             error "channel: the log has no '$key = number' line"
         }
@@ -116,6 +116,14 @@ proc channel::figures {table values} {
         dict set figures off_plate_low_v nan
     } else {
         dict set figures off_plate_low_v $lowest_plate
+    }
+
+    # common-mode tone at the biq2 outputs, the summer's inputs, between calibration and the pulses
+    if {$done eq ""} {
+        dict set figures tone_cm_mv nan
+    } else {
+        set shaper [measure::column $table vshaper]
+        dict set figures tone_cm_mv [expr {1000.0 * [measure::tone_amplitude $times $shaper [dict get $values tone_hz] [expr {$done + 1e-6}] [expr {$first - 0.5e-6}]]}]
     }
 
     # idle power after calibration

@@ -243,3 +243,36 @@ proc measure::code_of {levels threshold} {
     }
     return $code
 }
+
+# amplitude of the component at a frequency, over the whole periods that fit in a window
+proc measure::tone_amplitude {times values frequency from to} {
+    if {$frequency <= 0} {
+        error "measure: tone frequency $frequency is not positive"
+    }
+    set periods [expr {int(floor(($to - $from) * $frequency + 1e-9))}]
+    if {$periods < 1} {
+        error "measure: window $from to $to holds no whole period at $frequency Hz"
+    }
+    set to [expr {$from + $periods / double($frequency)}]
+    set level [mean $times $values $from $to]
+    set first [index_after $times $from]
+    set last [index_after $times $to]
+    set points [list [list $from [value_at $times $values $from]]]
+    for {set i $first} {$i < $last} {incr i} {
+        if {[lindex $times $i] > $from} {
+            lappend points [list [lindex $times $i] [lindex $values $i]]
+        }
+    }
+    lappend points [list $to [value_at $times $values $to]]
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set in_phase 0.0
+    set quadrature 0.0
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a ta va
+        lassign $b tb vb
+        set step [expr {($tb - $ta) / 2.0}]
+        set in_phase [expr {$in_phase + $step * (($va - $level) * sin($omega * $ta) + ($vb - $level) * sin($omega * $tb))}]
+        set quadrature [expr {$quadrature + $step * (($va - $level) * cos($omega * $ta) + ($vb - $level) * cos($omega * $tb))}]
+    }
+    return [expr {2.0 * hypot($in_phase, $quadrature) / ($to - $from)}]
+}

@@ -5,14 +5,14 @@ source [file join [file dirname [file normalize [info script]]] .. .. scripts ch
 # a channel record: 20 mV/fC pulses peaking 250 ns after injection, a 1 % undershoot
 # with a 2 us tail, done rising 42 us after release, code 13
 proc record {args} {
-    array set option {polarity 1 done_edge rise loss_mv 0 peaking 250e-9 shift_mv 4 dip 0.35 drop_columns {}}
+    array set option {polarity 1 done_edge rise loss_mv 0 peaking 250e-9 shift_mv 4 dip 0.35 tone_mv 22 drop_columns {}}
     array set option $args
     set charges {2 5 10 20 30 40 50}
     set starts {}
     foreach charge $charges index {0 1 2 3 4 5 6} {
         lappend starts [expr {70e-6 + 10e-6 * $index}]
     }
-    set columns {time vout vcsa done err code4 code3 code2 code1 code0 isup isupd}
+    set columns {time vout vcsa done err code4 code3 code2 code1 code0 isup isupd vshaper}
     set plates {}
     foreach bank {pa pb na nb} {
         foreach bit {4 3 2 1 0} {
@@ -38,7 +38,8 @@ proc record {args} {
         }
         set rising [expr {$t > 62e-6}]
         set level [expr {$option(done_edge) eq "rise" ? $rising : !$rising}]
-        foreach name $columns value [list $t [expr {$option(polarity) * $v + 0.3}] 2.2 [expr {1.2 * $level}] 0 0 1.2 1.2 0 1.2 0.9e-3 1e-5] {
+        set tone [expr {2.1 + $option(tone_mv) * 1e-3 * sin(2 * acos(-1) * 2.72e6 * $t)}]
+        foreach name $columns value [list $t [expr {$option(polarity) * $v + 0.3}] 2.2 [expr {1.2 * $level}] 0 0 1.2 1.2 0 1.2 0.9e-3 1e-5 $tone] {
             lappend table($name) $value
         }
 
@@ -67,7 +68,7 @@ proc record {args} {
 }
 
 proc values {} {
-    set values [dict create release 20e-6 logic_v 1.2 supply_v 3.3 supply_step 136e-6 supply_step_v -0.1]
+    set values [dict create release 20e-6 logic_v 1.2 supply_v 3.3 supply_step 136e-6 supply_step_v -0.1 tone_hz 2.72e6]
     foreach charge {2 5 10 20 30 40 50} index {1 2 3 4 5 6 7} {
         dict set values inject_$index [expr {70e-6 + 10e-6 * ($index - 1)}]
         dict set values charge_$index $charge
@@ -161,5 +162,11 @@ test channel-off-switch-missing {a missing plate column fails} -body {
 test channel-step-missing {a log without the supply step fails} -body {
     channel::figures [record] [dict remove [values] supply_step]
 } -returnCodes error -match glob -result {*supply_step*}
+
+test channel-tone {the common-mode tone at the biq2 outputs is read between calibration and the pulses} -body {
+    set small [channel::figures [record tone_mv 15] [values]]
+    set large [channel::figures [record tone_mv 30] [values]]
+    list [format %.1f [dict get $small tone_cm_mv]] [format %.1f [dict get $large tone_cm_mv]]
+} -result {15.0 30.0}
 
 cleanupTests

@@ -101,4 +101,22 @@ test values-log {name = number lines are read, other lines are not} -body {
     list [dict get $values gain] [dict get $values code] [dict exists $values words]
 } -result {20.5 13 0}
 
+test measure-tone-amplitude {a 20 mV tone on a DC level reads 20 mV, whatever its phase} -body {
+    set times {}
+    set shifted {}
+    set doubled {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend shifted [expr {2.1 + 0.02 * sin(2 * acos(-1) * 2.72e6 * $t + 1.0)}]
+        lappend doubled [expr {2.1 + 0.04 * cos(2 * acos(-1) * 2.72e6 * $t)}]
+    }
+    list [format %.2f [expr {1000 * [measure::tone_amplitude $times $shifted 2.72e6 0.1e-6 3.9e-6]}]] \
+        [format %.2f [expr {1000 * [measure::tone_amplitude $times $doubled 2.72e6 0.1e-6 3.9e-6]}]]
+} -result {20.00 40.00}
+
+test measure-tone-short-window {a window shorter than one period fails} -body {
+    measure::tone_amplitude {0 1e-7 2e-7 3e-7} {0 1 0 -1} 2.72e6 0 2e-7
+} -returnCodes error -match glob -result {*no whole period*}
+
 cleanupTests
