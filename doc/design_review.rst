@@ -131,8 +131,9 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - A least detector slope in mV per degree set from the 3 sigma offsets.
      - Bench phase_det prints slope_mv_deg: run at every corner, 5.71 mV per degree at ss_cold.
-       Fixed-seed mismatch run from summer to
-       comparator: not yet run.
+       Bench chain, summer to comparator with 20 fixed-seed samples at tt (``signoff sim``,
+       schematic): slope 6.5 to 7.1 mV per degree, detector error at most 0.41 degree, and
+       comparator offsets near 2.5 mV in 2 of 20 samples, about 0.37 degree (see C6).
    * - S3
      - The start-up figure passes when the bias never starts, since its leakage current is
        already within 5 % of its own final value.
@@ -211,25 +212,37 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
    * - C6
      - The comparator's offset was estimated at 4 mV (1 sigma) from the latch pairs.
      - C
-     - None needed: 10 mismatch samples fit about 1 mV (1 sigma).
-     - Mismatch run of summer, detector and comparator together: not yet run.
+     - The limiter input pair is 16u/1.6u, since its offset stalled the detector in 2 of 20
+       samples (doc/notes/chain-mismatch.md). The comparator is not yet mended.
+     - Bench chain, 20 samples at tt (``signoff sim``, schematic): detector phase error at most
+       0.41 degree (row chain_offset, met). The comparator decides wrongly 0.5 degree from
+       quadrature in 4 of 20 samples, with offsets near 2.5 mV (row chain_decision, open).
    * - C7
      - The csa's feedback element compresses about 3 % from 20 to 50 fC at tt.
      - A
-     - Not mended yet.
-     - Row inl at every corner with 0 fC in the fit: run, 0.97 % at tt and 2.59 % at ff_hot.
-       Open.
+     - The main cause was the csa's load running out of headroom at the top of large steps,
+       not the feedback device: a follower now sits between the amplifier node and out, inside
+       the loop (doc/notes/csa-feedback-compression.md). The feedback device still discharges
+       a 50 fC step about 2 % faster than a 20 fC step over 200 ns.
+     - Bench csa_loop (``signoff sim``, five corners, schematic): compression from 2 to 50 fC
+       between -0.6 % and 0.5 %. Row inl, channel bench at the five corners with 0 fC in the
+       fit (``signoff sim``, schematic): 0.42 % at tt, at most 0.64 % at ff_hot.
    * - C8
      - The bias reference is a PMOS diode into rppd, so every current follows the supply
        (8.77, 10.07 and 11.44 uA at 3.0, 3.3 and 3.6 V) and the reference settles only as the
        supply does.
      - C
      - The unit current is V_GS of an NMOS near its zero temperature coefficient across rppd,
-       with a two-diode start-up from vp that is off once running, and the 10 uA sinks are
-       cascoded (doc/notes/bias-reference.md).
-     - Bench bias at tt (``signoff sim``): run, csa line 9.916, 9.931 and 9.942 uA at 3.0, 3.3
-       and 3.6 V, 0.26 %. Row startup (``signoff sim`` at each of the five corners): run, 0.82
-       to 3.19 us, set by the 1 us ramp. Channel bench with a supply step: not yet run.
+       with a start-up pull-down on vp that pass_gate turns off once running, and the 10 uA
+       sinks are cascoded (doc/notes/bias-reference.md). A first start-up of two diodes started
+       the channel's loaded lines 6 us after the ramp at ss_cold, and the search then ended on
+       code 16.
+     - Bench bias (``signoff sim``, five corners): csa line within 0.29 % from 3.0 to 3.6 V.
+       Row startup (``signoff sim``, five corners): 0.44 to 0.71 us. Channel bench (``signoff
+       sim``, schematic), output baseline 5 us after a 100 mV supply step toward mid-range:
+       5.2 mV at tt, 2.3 mV at ff_cold, 5.3 mV at ff_hot, -27 mV at ss_cold and -140 mV at
+       ss_hot. The step moves the csa input's level against the 5 pF detector, about 500 fC
+       for 100 mV, which the csa recovers through its feedback resistance.
    * - C9
      - level_up draws 3.6 uA static at tt in both states.
      - C
