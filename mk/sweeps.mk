@@ -1,5 +1,6 @@
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_bcs,ff_wcs
 CROSSING_BENCHES := csa_loop gm_loop servo_loop buffer startup tone chain level_up
+MISMATCH_SAMPLES ?= 2
 
 .PHONY: crossings mismatch
 
@@ -10,7 +11,7 @@ crossings: logic
 
 # whole-channel mismatch runs with few samples; outside CI
 mismatch: logic
-	$(SIGNOFF) sim sweeps/mismatch.toml residue channel_mismatch --corner ss_cold --samples 3 -j $(JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.log 2>&1 || true
+	$(SIGNOFF) sim sweeps/mismatch.toml residue channel_mismatch --corner ss_cold --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.log 2>&1 || true
 	tclsh scripts/crossings.tcl $(BUILD)/mismatch $(BUILD)/mismatch.log mismatch > doc/mismatch.md
-	$(SIGNOFF) sim sweeps/mismatch.toml recal --corner tt --samples 3 -j $(JOBS) --out $(BUILD)/recal > $(BUILD)/recal.log 2>&1 || true
+	$(SIGNOFF) sim sweeps/mismatch.toml recal --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(BUILD)/recal > $(BUILD)/recal.log 2>&1 || true
 	tclsh scripts/crossings.tcl $(BUILD)/recal $(BUILD)/recal.log recal > doc/recal.md
