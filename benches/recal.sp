@@ -30,7 +30,7 @@ rinj injsource inj 50
 cinj inj in {ctest}
 
 * tone through 1 kohm, 50 mV until tchange and tone_after from there, ramped over one period
-btone tonesource 0 v = (time < tchange ? 50m : (time > tchange+1/ftone ? tone_after : 50m+(tone_after-50m)*(time-tchange)*ftone))*sin(2*pi*ftone*time)
+btone tonesource 0 v = (time < {tchange} ? 50m : (time > {tchange+1/ftone} ? {tone_after} : 50m+({tone_after}-50m)*(time-{tchange})*{ftone}))*sin(2*pi*{ftone}*time)
 rtone tonesource tone 1k
 
 * logic inputs through 50 ohm, 2 ns edges
