@@ -7,11 +7,14 @@ MISMATCH_SAMPLES ?= 2
 # block benches at the crossings of the supply, temperature and passive ranges; outside CI
 crossings: logic
 	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1 || true
-	tclsh scripts/crossings.tcl $(BUILD)/crossings $(BUILD)/crossings.log crossings > doc/crossings.md
+	tclsh scripts/crossings.tcl $(BUILD)/crossings $(BUILD)/crossings.log crossings > $(BUILD)/crossings.md
+	cp $(BUILD)/crossings.md doc/crossings.md
 
 # whole-channel mismatch runs with few samples; outside CI
 mismatch: logic
 	$(SIGNOFF) sim sweeps/mismatch.toml residue channel_mismatch --corner ss_cold --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(BUILD)/mismatch > $(BUILD)/mismatch.log 2>&1 || true
-	tclsh scripts/crossings.tcl $(BUILD)/mismatch $(BUILD)/mismatch.log mismatch > doc/mismatch.md
+	tclsh scripts/crossings.tcl $(BUILD)/mismatch $(BUILD)/mismatch.log mismatch > $(BUILD)/mismatch.md
+	cp $(BUILD)/mismatch.md doc/mismatch.md
 	$(SIGNOFF) sim sweeps/mismatch.toml recal --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(BUILD)/recal > $(BUILD)/recal.log 2>&1 || true
-	tclsh scripts/crossings.tcl $(BUILD)/recal $(BUILD)/recal.log recal > doc/recal.md
+	tclsh scripts/crossings.tcl $(BUILD)/recal $(BUILD)/recal.log recal > $(BUILD)/recal.md
+	cp $(BUILD)/recal.md doc/recal.md
