@@ -32,7 +32,7 @@ proc crossings::failures {path} {
     close $handle
     set found {}
     foreach line [split $text \n] {
-        if {[regexp {runs? failed|^SIGNOFF ERROR|Traceback} $line]} {
+        if {[regexp {runs? failed|had not finished|found nothing|not measured|^SIGNOFF ERROR|Traceback} $line]} {
             lappend found [string range $line 0 300]
         }
     }

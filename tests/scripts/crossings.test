@@ -17,6 +17,7 @@ proc table {lines} {
 
 set log [makeFile "row x, met\nchain ss_bcs: 1 of 20 runs failed: ngspice: timestep too small\n" crossings.log]
 set quiet [makeFile "row x, met\n" quiet.log]
+set hung [makeFile "servo_loop ss_cold_3v6: ngspice had not finished after 30 minutes\n" hung.log]
 
 test crossings-count {a missed row is counted, a met one is not} -body {
     table {
@@ -56,5 +57,11 @@ test crossings-unknown-kind {an unknown report kind fails} -body {
 test crossings-mismatch-heading {the mismatch report names its make target} -body {
     regexp {make mismatch} [crossings::report $folder $quiet mismatch]
 } -result 1
+
+test crossings-hung-run {a run that did not finish is listed} -body {
+    table {"| pm | at least 60 |  | deg |  |  |  | not measured |"}
+    set text [crossings::report $folder $hung]
+    list [regexp {had not finished} $text] [regexp {1 rows, 1 not met} $text]
+} -result {1 1}
 
 cleanupTests

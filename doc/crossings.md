@@ -20,3 +20,9 @@ the project are judged at these four corners only.
 | Level shifter static supply current in either state, leakage only (design review C9) | at most 10000 | 421.44 | pA | ff_hot_3v0 | met on the schematic |
 
 10 rows, 1 not met.
+
+Runs that failed:
+
+- servo_loop ss_cold_3v6: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/spec/servo_loop/ss_cold_3v6/run.log
+- servo_loop ss_bcs: the measure crossover_hz, crossover_phase found nothing, and other figures rest on it; see build/crossings/spec/servo_loop/ss_bcs/run.log
+- row servo_pm, not measured: 2 of 4 runs gave no value: at ss_bcs, the measure crossover_hz, crossover_phase found nothing, and other figures rest on it; see build/crossings/spec/servo_loop/ss_bcs/run.log
