@@ -1,4 +1,4 @@
-.subckt crbank in out b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vdd vss
+.subckt crbank in out b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vbank vdd vss
 
 * fixed part
 xc0 in out cap_cmim w=2.58u l=2.58u m=26  $ as the bank's fixed part
@@ -25,4 +25,14 @@ xn0 p0 b0 out vss sg13_hv_nmos w=0.5u l=0.5u
 xp0 p0 b0n out vdd sg13_hv_pmos w=1u l=0.5u
 xnh ph bh out vss sg13_hv_nmos w=0.5u l=0.5u
 xph ph bhn out vdd sg13_hv_pmos w=1u l=0.5u
+
+* off plate keepers
+* A floating plate settles where its junctions leak, near 0 V at ss_cold, and the 0.6 V negative
+* swing of a 50 fC pulse then turns its n switch on. Off plates are held at vbank instead.
+xk4 p4 b4n vbank vss sg13_hv_nmos w=2u l=0.5u  $ as the bank's plate switches
+xk3 p3 b3n vbank vss sg13_hv_nmos w=1u l=0.5u  $ width follows the unit count
+xk2 p2 b2n vbank vss sg13_hv_nmos w=0.5u l=0.5u  $ smallest width from here on
+xk1 p1 b1n vbank vss sg13_hv_nmos w=0.5u l=0.5u
+xk0 p0 b0n vbank vss sg13_hv_nmos w=0.5u l=0.5u
+xkh ph bhn vbank vss sg13_hv_nmos w=0.5u l=0.5u
 .ends

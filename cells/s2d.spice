@@ -21,12 +21,17 @@ xm_tail_ref source_ref ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 xm_pair_in drain_n shift_in source_in source_in sg13_hv_pmos w=20u l=0.5u ng=2
 xm_pair_ref drain_p shift_ref source_ref source_ref sg13_hv_pmos w=20u l=0.5u ng=2
 xr_degen source_in source_ref vss rppd w=0.5u l={ldegen} b=0  $ sets the gain with the load, 2/g_m of the pair included
-xr_load_n drain_n vss vss rppd w=0.5u l=224u b=0  $ 115 kohm, rest near vcm minus one v_sg
-xr_load_p drain_p vss vss rppd w=0.5u l=224u b=0
+xr_load_n drain_n vss vss rppd w=0.5u l=286u b=0  $ 146 kohm, a gain of 2.45 with the degeneration
+xr_load_p drain_p vss vss rppd w=0.5u l=286u b=0  $ as xr_load_n
+
+* drain_p rises with the pulse, so most of its DC is sunk here and it rests 0.7 V above vss.
+* drain_n only falls and keeps the whole current.
+xm_sink_p drain_p nref vss vss sg13_hv_nmos w=4u l=8u  $ 5 uA, long so that its gds costs about 1 % of the p gain
 
 * output followers
-xm_source_p outp ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2
-xm_follow_p vss drain_p outp outp sg13_hv_pmos w=10u l=0.5u
-xm_source_n outn ib vdd vdd sg13_hv_pmos w=8u l=2u ng=2
-xm_follow_n vss drain_n outn outn sg13_hv_pmos w=10u l=0.5u
+* every bank unit loads the outputs, the off ones through their keepers to vbank
+xm_source_p outp ib vdd vdd sg13_hv_pmos w=12u l=2u ng=3  $ 15 uA, 1/g_m of the follower into 0.6 pF near 4 ns
+xm_follow_p vss drain_p outp outp sg13_hv_pmos w=15u l=0.5u  $ the former density at 15 uA, so its v_sg is unchanged
+xm_source_n outn ib vdd vdd sg13_hv_pmos w=12u l=2u ng=3  $ as the p side
+xm_follow_n vss drain_n outn outn sg13_hv_pmos w=15u l=0.5u  $ as the p side
 .ends
