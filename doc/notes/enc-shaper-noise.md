@@ -23,17 +23,88 @@ in cr, biq1 and biq2, led by the A_V devices, their 2 uA sinks and the PMOS sour
 |---|---|---|
 | 1 | first transconductors, 4 um inputs, V_DS 0.22 V | 1326 e- |
 | 2 | 8 um inputs, so the servo doubles V_DS to 0.45 V: the triode term and the A_V gain halve | 871 e- |
+| 3 | s2d gain 1.95 to 2.45, biq1 input DC gain 2.55 to 1.86, cr bank off plates held at vbank | 742 e- (886 e- at ss_hot) |
+
+Run 3 is commit 8038283. Its parent, with the csa output follower already in, gave 808 e- at tt
+on the same bench, so run 3 takes 66 e- off. The ss_hot figure of the parent was not rerun.
 
 After run 2 the csa gives 242 e- (input device) and 162 e- (feedback, load and sink), the
 leakage 34 e-, and everything after the csa 820 e-, led by the PMOS sources of the cr load and
 of biq1 (6 % and 3 % of the noise power each).
 
+## Run 3
+
+A cell's noise relative to its signal only falls if its own node carries more signal, and the
+node that bounds the cr load and biq1's input cell is the cr node itself. At ss_cold on 3.0 V
+vcm is 2.13 V, so a node rests 0.87 V below vdd, and its PMOS source needs 0.27 V. The rising
+cr node (p side) had 0.33 V left at the top of a 50 fC pulse, against the 200 mV of the headroom
+rule plus a 3 sigma offset of about 25 mV. The falling side has more room, since a triode input
+only leaves triode about 0.68 V below vcm. The cr node could therefore take about 1.35 times its
+signal. The csa output follower does not change this, because the csa only feeds the s2d.
+
+The old s2d could not deliver more. Its rising output rested at 2.12 V at ss_cold, and at 50 fC
+its current source and its ref-side pair device kept only 0.16 and 0.11 V. In the new s2d the
+load resistors are 1.28 times longer, and a 5 uA sink on drain_p lets the rising side rest 0.7 V
+above vss, while drain_n, which only falls, keeps its whole current. The pair's current swing
+is unchanged, so its nonlinearity is too. biq1's input cell is cut by 1.38, which also removes
+30 fF from the cr node, so the cr bank reaches 0.69 of the s2d step instead of 0.65 and the cr
+load is 6 % smaller to keep the real pole.
+
+While checking the larger swing, the off plates of the cr bank were found to settle where their
+junctions leak, 4 mV above vss at ss_cold and 0.42 V at tt in the operating point. A 0.6 V
+negative step then turned an off n switch on. Without keepers the new gains added 3.6 % to the
+50 fC peak at ss_cold (transient from the operating point, code 8).
+Each off plate is now held at vbank by an NMOS keeper, as in the integrator banks. Every unit
+then loads the s2d, so its followers run at 15 uA (10 uA more) to keep the output pole near
+4 ns.
+
+| Small-signal figure, tt, code 15 (.ac on the enc deck's circuit) | Before | Run 3 |
+|---|---|---|
+| s2d gain, p and n | 1.942, 1.948 | 2.444, 2.472 |
+| cr node against the s2d output, high frequency | 0.654 | 0.692 |
+| biq1 DC gain | 2.55 | 1.86 |
+| channel gain, product of the three, relative | 1 | 0.977 |
+
+| Margin at the top of a 50 fC pulse, ss_cold, code 8 (transient from the operating point) | Before | Run 3 |
+|---|---|---|
+| s2d current source of the rising output | 0.16 V | 0.40 V |
+| s2d ref-side pair device | 0.11 V | 0.35 V |
+| cr load PMOS source, rising cr node (swing 0.28 and 0.36 V) | 0.33 V | 0.25 V |
+| biq1 input cell PMOS source, rising node a | 0.25 V | 0.26 V |
+
+| Run 3 figures (schematic) | tt | ss_cold |
+|---|---|---|
+| enc_e, enc bench | 742 e- | |
+| channel gain_mv_fc | 20.36 | 19.00 |
+| channel tpeak_ns | 254.3 | 292.3 |
+| channel inl_pct | 0.41 | 0.43 |
+| channel code | 14 | 16 |
+| gm_loop pm_deg, vds_spread_pct | 59.5, 0.011 | |
+| tone tone_diff_mv | 0.17 | |
+
+The enc bench gives 886 e- at ss_hot (code 6). At ss_cold the parent commit gives 291.2 ns,
+code 16, 19.32 mV/fC and 0.42 % on the channel bench, so the tpeak miss there is not from this
+change. Its search keeps the first trial (16) and clears 24, 20, 18 and 17, while the enc
+bench's .ac search finds quadrature near code 8 at ss_cold.
+
+After run 3 at tt the csa gives 238 e- (input device) and 143 e- (the rest), the leakage 35 e-,
+and everything after the csa 687 e-: biq1 460 e-, biq2 358 e-, cr 314 e-, s2d 164 e- and the
+buffer 76 e-.
+
 ## Analysis of what is left
 
 At fixed swing, a shaper cell's noise power per unit of g_m is fixed, so the shaper's share of
 the ENC falls only as the square root of its current and capacitance. Bringing the part after
-the csa from 820 to about 280 e- would take about 8.5 times the shaper current, some 2.5 mA,
-which breaks the specification's 6 mW. More gain ahead of the shaper (a larger s2d gain or a
-smaller csa feedback capacitor) lowers the shaper's share in proportion, but the csa output
-rests 0.6 V below vdd and the cr node already swings 0.5 V at 50 fC, so the headroom at 3.0 V
-does not allow more than about 1.3 times. The row stays open with 871 e- at tt.
+the csa from 687 to about 220 e- would take about ten times the shaper current, which
+breaks the specification's 6 mW. Run 3 uses the cr node's headroom, and biq1's node a and the
+biq2 nodes were already at their limit, so no further gain can move ahead of the shaper without
+a higher headroom at ss_cold. The biq2 cells of the core keep only 0.10 to 0.14 V at the top of
+a 50 fC pulse at ss_cold, already under the rule, with or without run 3.
+
+Within the A_V devices (xm4, xm5 and xm8 of each cell) the noise power follows the square of the
+cell's triode conductance, because their noise moves V_DS. In run 3 those of biq1's integrator
+carry 7.8 % of the output noise power, those of its input cell 7.0 % and those of the cr load
+5.1 %. Splitting
+such a cell into two instances of half the width halves that part at 2 uA per added cell. For
+biq1's two large cells on both sides that is about 4 % of the ENC for 8 uA. The row stays open
+with 742 e- at tt and 886 e- at ss_hot.
