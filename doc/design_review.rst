@@ -199,8 +199,10 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - Bench phase_det on the real bias with the channel's amplitudes, row detector_offset at
        every corner: run, 0.006 degree at tt, at most 0.043 degree (schematic). The same bench
        at 15 and 30 mV of tone instead of 22 mV gives -0.77 and +0.58 degree at ss_cold and at
-       most 0.40 degree elsewhere; the row judges 22 mV, and the channel's tone amplitude at
-       each corner is not yet measured (open). The bench loads the bias cell's vp, vn and vtune
+       most 0.40 degree elsewhere; the row judges 22 mV. The channel bench's common-mode tone
+       at the biq2 outputs after calibration is 22.4 to 23.5 mV over the five corners
+       (``signoff sim``, schematic, figure tone_cm_mv), so 22 mV is the amplitude that the
+       detector sees. The bench loads the bias cell's vp, vn and vtune
        with the two summers only, not with the shaper (open). Channel
        bench: run at every corner, the search ends on codes 5 to 27 and tpeak is met (doc/notes/phase_det-symmetric.md).
    * - C5
