@@ -43,14 +43,12 @@ xdetector sum sumref detp detn ib_det vdd 0 phase_det
 cdetp detp 0 20f
 cdetn detn 0 20f
 
-* a starting point near the schematic's, since Newton does not find the extracted core's from zero
-.nodeset v(vp)=2.2 v(vn)=1.07 v(vtune)=1.2 v(vcm)=2.07 v(vbank)=0.82 v(inp)=2.07 v(inn)=2.07
-.nodeset v(toneac)=2.05 v(outp)=2.08 v(outn)=2.08 v(sum)=2.06 v(sumref)=2.08
-
 .control
 * no op of its own: a second operating point from the first one's solution does not converge.
-* The transient fallback runs 100 us in 1 us steps, long enough for the bias filters to settle.
-optran 1 1 1 1u 100u 0
+* The transient fallback ramps the supplies over 20 us in 10 ns steps and runs to 100 us, long
+* enough for the bias filters to settle. Coarser steps, no ramp or a nodeset near the schematic's
+* levels each left the extracted core at NaN at some corner.
+optran 1 1 1 10n 100u 20u
 ac lin 1 2.72meg 2.72meg
 * biq2's own phase from its tone input; quadrature at the calibrated code
 let biq2_phase_deg = 57.29578*ph(v(outp)/v(toneac))

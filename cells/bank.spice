@@ -1,7 +1,7 @@
-.subckt bank top b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vbank vss
+.subckt bank top b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vbank vss fixed=26
 
 * fixed part
-xc0 top vss cap_cmim w=2.58u l=2.58u m=26  $ 26 units: ss_hot to ff_cold within codes 2 to 29, one step within 3 %
+xc0 top vss cap_cmim w=2.58u l=2.58u m={fixed}  $ 26 units: ss_hot to ff_cold within codes 2 to 29, one step within 3 %
 
 * switched units
 xc4 top p4 cap_cmim w=2.58u l=2.58u m=16

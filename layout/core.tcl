@@ -342,12 +342,11 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
 
 # bank units of the four banks in one array, dummy ring, plate switches and their channel
 
-proc bank_row_net {row column} {
-    if {$row <= 12} {return vss}
-    if {$row <= 20} {return 4}
-    if {$row <= 24} {return 3}
-    if {$row <= 26} {return 2}
-    if {$row == 27} {return 1}
+# bottom plate net of a unit, with the fixed part in the first base rows of every column
+proc bank_row_net {row column base} {
+    set switched {4 4 4 4 4 4 4 4 3 3 3 3 2 2 1}
+    if {$row < $base} {return vss}
+    if {$row - $base < [llength $switched]} {return [lindex $switched [expr {$row - $base}]]}
     return [expr {$column < 4 ? "0" : "h"}]
 }
 
@@ -382,6 +381,11 @@ proc bank_cell {name} {
     set offset(0) 2.8
     set offset(h) 2.8
 
+    # 16 fixed units in each bank, 8 rows of its two columns, then the switched units up to the
+    # row of the single and half units
+    set base 8
+    set last [expr {$base + 15}]
+
     # switches, their channel and the array from the bottom
     set ytap 0.6
     set yswitch 1.3
@@ -408,11 +412,11 @@ proc bank_cell {name} {
     for {set column -1} {$column <= 8} {incr column} {
         set x [expr {$x0 + ($column + 1) * $pitch_x}]
         set xc($column) $x
-        for {set row -1} {$row <= 29} {incr row} {
+        for {set row -1} {$row <= $last + 1} {incr row} {
             set y [expr {$y0 + $row * $pitch}]
             set yr($row) $y
-            set dummy [expr {$column < 0 || $column > 7 || $row < 0 || $row > 28}]
-            if {!$dummy && $row == 28 && $column >= 4} {
+            set dummy [expr {$column < 0 || $column > 7 || $row < 0 || $row > $last}]
+            if {!$dummy && $row == $last && $column >= 4} {
                 # the kit cell's own top contact is too short for a cut on a 1.29 um plate
                 place $half $x $y
                 rect mimcc [expr {$x - 0.9}] [expr {$y - 0.6}] [expr {$x + 0.9}] [expr {$y + 0.6}]
@@ -423,9 +427,9 @@ proc bank_cell {name} {
     }
     for {set column -1} {$column <= 8} {incr column} {
         set x $xc($column)
-        for {set row -1} {$row < 29} {incr row} {
+        for {set row -1} {$row <= $last} {incr row} {
             set side [expr {$column < 0 || $column > 7}]
-            if {$side || $row < 0 || ($row < 28 && [bank_row_net $row $column] eq [bank_row_net [expr {$row + 1}] $column])} {
+            if {$side || $row < 0 || ($row < $last && [bank_row_net $row $column $base] eq [bank_row_net [expr {$row + 1}] $column $base])} {
                 rect m5 [expr {$x - 1.89}] [expr {$yr($row) + 1.8}] [expr {$x + 1.89}] [expr {$yr([expr {$row + 1}]) - 1.8}]
             }
         }
@@ -438,9 +442,9 @@ proc bank_cell {name} {
     for {set column 0} {$column <= 7} {incr column} {
         set x $xc($column)
         set bank [lindex $banks $column]
-        foreach {bit yvia} [list 4 [expr {($yr(16) + $yr(17)) / 2.0}] 3 [expr {($yr(22) + $yr(23)) / 2.0}] \
-            2 [expr {($yr(25) + $yr(26)) / 2.0}] 1 [expr {$yr(27) - 1.99}] \
-            [expr {$column < 4 ? "0" : "h"}] [expr {$yr(28) - ($column < 4 ? 1.99 : 1.345)}]] {
+        foreach {bit yvia} [list 4 [expr {$y0 + ($base + 3.5) * $pitch}] 3 [expr {$y0 + ($base + 9.5) * $pitch}] \
+            2 [expr {$y0 + ($base + 12.5) * $pitch}] 1 [expr {$yr([expr {$base + 14}]) - 1.99}] \
+            [expr {$column < 4 ? "0" : "h"}] [expr {$yr($last) - ($column < 4 ? 1.99 : 1.345)}]] {
             set xl [expr {$x + $offset($bit)}]
             rect m5 [expr {min($x, $xl) - 0.19}] [expr {$yvia - 0.2}] [expr {max($x, $xl) + 0.19}] [expr {$yvia + 0.2}]
             via 4 $xl $yvia
@@ -451,7 +455,7 @@ proc bank_cell {name} {
     }
 
     # top plates by a stripe of topmetal1 down each bank column, landing on metal5 above the top dummy
-    set ylanding [expr {$yr(29) + 1.89}]
+    set ylanding [expr {$yr([expr {$last + 1}]) + 1.89}]
     for {set column 0} {$column <= 7} {incr column} {
         set x $xc($column)
         rect m6 [expr {$x - 1.09}] [expr {$yr(0) - 1.09}] [expr {$x + 1.09}] [expr {$ylanding + 1.4}]
@@ -468,7 +472,7 @@ proc bank_cell {name} {
     set ylow [expr {$yr(-1) - 1.89}]
     foreach column {-1 8} {
         set x $xc($column)
-        rect m6 [expr {$x - 1.09}] [expr {$ylow - 1.45}] [expr {$x + 1.09}] [expr {$yr(29) + 1.09}]
+        rect m6 [expr {$x - 1.09}] [expr {$ylow - 1.45}] [expr {$x + 1.09}] [expr {$yr([expr {$last + 1}]) + 1.09}]
     }
     rect m6 [expr {$xc(-1) - 1.09}] [expr {$ylow - 1.45}] [expr {$xc(8) + 1.09}] [expr {$yr(-1) + 1.09}]
     for {set column -1} {$column <= 7} {incr column} {
