@@ -32,7 +32,7 @@ xbuffer shp shn outp outn ib_buf vdd vss buffer
 xdetector sum sumref detp detn ib_det vdd vss phase_det
 xcomparator detn detp strobe_hv decision ib_cmp vdd vddd vss comparator
 
-* estimated wire loads
+* estimated wire loads; the core's own outputs carry their extracted wiring
 xwcsa csa_out vss cparasitic c=20f
 xws2dp s2dp vss cparasitic c=15f
 xws2dn s2dn vss cparasitic c=15f
@@ -40,8 +40,4 @@ xwcrp crp vss cparasitic c=10f
 xwcrn crn vss cparasitic c=10f
 xwbiq1p biq1p vss cparasitic c=10f
 xwbiq1n biq1n vss cparasitic c=10f
-xwshp shp vss cparasitic c=20f
-xwshn shn vss cparasitic c=20f
-xwsum sum vss cparasitic c=10f
-xwsumref sumref vss cparasitic c=10f
 .ends
