@@ -513,11 +513,16 @@ proc bank_cell {name} {
         lappend reach(vss) $x
     }
 
-    # channel tracks, the shared lines reaching both edges
+    # channel tracks, the shared lines reaching both edges. A plate track is drawn as long as its
+    # partner on the other side, since an off plate adds its wiring to the integrating node.
+    set partner {A B B A C D D C}
     foreach track $tracks {
         set xs $reach($track)
         if {$track in {vss vbank b4 b3 b2 b1 b0 bh}} {
             lappend xs 0.2 [expr {$width - 0.2}]
+        } else {
+            set bank [string index $track 0]
+            lappend xs {*}$reach([dict get $partner $bank][string range $track 1 end])
         }
         hwire m3 $ytrack($track) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
@@ -752,10 +757,11 @@ proc core_cell {} {
 
     # integrating nodes from the top of the array to the side channels
     # A and C are the p side's banks and B and D their n side partners. Each track is drawn as
-    # long as the mirror image of its partner's, so that both sides carry the same wire.
+    # long as the mirror image of its partner's, so that both sides carry the same wire, and the
+    # order out, a, a, out gives each track the mirror image of its partner's neighbours.
     set ytop [expr {max($yb + $hb, $ybase) + 1.0}]
     set k 0
-    foreach {bank side net} {A p a C p out B n a D n out} {
+    foreach {bank side net} {C p out A p a B n a D n out} {
         set yt($bank) [expr {$ytop + $k * 2.0}]
         set xs [list $line($side,$net)]
         foreach {name x} [dict get $ports(bank) top] {
