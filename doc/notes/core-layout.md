@@ -1,15 +1,44 @@
 # Core layout first cut
 
-The core (both biq2, their four banks, the summer and the replica summer) is drawn by layout/core.tcl from the kit's Magic generators, and `make layout` writes build/layout/core.gds. The bank units of all four banks sit in one array of ten columns by 31 rows, in the column order A B C D D C B A between dummy columns, with a row of dummies above and below. A and C are the p side's first and second integrator, B and D the n side's. A grounded TopMetal1 shield runs between every pair of columns. Each side's four transconductors are stacked beside the array, the n side a mirror image of the p side, and reach it through a channel of vertical Metal4 lines. The summer is placed above the array with its two inputs on either side of the axis, and the replica summer below it, upside down. The tone coupling network is no longer part of the core but a cell of its own, tone_in, so that the core's tone port is the coupled tone.
+The core (both biq2, their four banks, the summer and the replica summer) is drawn by layout/core.tcl from the kit's Magic generators, and `make layout` writes build/layout/core.gds. The bank units of all four banks sit in one array of ten columns by 26 rows, in the column order A B C D D C B A between dummy columns, with a row of dummies above and below. A and C are the p side's first and second integrator, B and D the n side's. Each bank has 16 fixed units in the lowest 8 rows of its two columns, then its switched units. A grounded TopMetal1 shield runs between every pair of columns. Each side's four transconductors are stacked beside the array, the n side a mirror image of the p side, and reach it through a channel of vertical Metal4 lines. The summer is placed above the array with its two inputs on either side of the axis, and the replica summer below it, upside down. The tone coupling network is no longer part of the core but a cell of its own, tone_in, so that the core's tone port is the coupled tone.
 
-signoff/core.toml judges the drawn core. Its row holds the biq2 phase from the coupled tone at code 14 with the half unit.
+signoff/core.toml judges the drawn core. Its row holds the biq2 phase from the coupled tone at code 14 with the half unit, on the extracted core. signoff/vilcor.toml simulates the extracted core in every bench of the channel, with the schematics of the other blocks.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| biq2 phase, schematic (deg) | -87.9 | -104.5 | -104.9 | -69.7 | -71.3 |
-| biq2 phase, extracted (deg) | -111.2 | -125.2 | -125.2 | -93.4 | -95.2 |
+| biq2 phase, extracted (deg) | -94.3 | -106.2 | -108.5 | -79.0 | -79.6 |
+| biq2 phase, schematic (deg) | -68.6 | -80.5 | -83.0 | -55.4 | -55.9 |
+| tone transfer, difference of the sides, extracted (%) | 0.47 | 0.50 | 0.52 | 0.39 | 0.40 |
 
-The extracted core has no DRC violation, matches its schematic (168 devices, 26 ports) and covers 1.0e5 um². Its wiring carries 2623 fF in all.
+The extracted figures come from `signoff run signoff/core.toml`, the schematic ones from `signoff sim signoff/core.toml core --schematic`. The extracted core has no DRC violation, matches its schematic (168 devices, 26 ports) and covers 94223 um². Its wiring carries 2507 fF in all.
+
+## Wiring allowance in biq2's banks
+
+The drawn core adds about 106 fF of wiring to each biq2 node a and 99 fF to each out, which the schematic does not carry. cr and biq1 are still simulated from their schematics and take the same code, so biq2's banks give up as many fixed units as that wiring replaces, and the extracted biq2 keeps the g_m/C that the schematic had with 26 fixed units. cells/bank.spice takes the fixed part as its parameter fixed (26 by default, kept by cr and biq1), and cells/biq2.spice sets 16 on both banks.
+
+The count is the net's capacitance in `signoff extract signoff/core.toml core`, summed over every wiring capacitor on it, averaged over the two sides, and divided by the unit's 10.40 fF (the kit's area and side capacitance of a 2.58 um unit at tt). The array's own wiring shrinks by about 0.85 fF with every unit taken out, so the count was taken again on the redrawn array.
+
+| Extraction | a (fF) | out (fF) | units on a | units on out |
+|---|---|---|---|---|
+| 26 fixed units | 114.7 | 107.7 | 11.0 | 10.4 |
+| 15 fixed units on a, 16 on out | 105.4 | 99.2 | 10.1 | 9.5 |
+| 16 fixed units, final tracks | 106.3 | 99.4 | 10.2 | 9.6 |
+
+Both counts round to 10. The schematic, with no wiring, now reads about 20 degrees nearer zero than the extracted core, so the core row's limit of -135 to -45 degrees is meant for the extracted core, where it still leaves the detector its margin. The schematic alone comes within 10 degrees of the limit at ff_cold. A schematic run of the channel (`--schematic`) no longer stands for the product, because biq2's banks there have a quarter less capacitance near the middle code and the search ends on a higher one.
+
+### Off plates
+
+The allowance holds with every bit on. The plate of a switched-off bit floats, and its own wiring (48 to 58 fF for the plates of bits 1 to 4, of which 17 fF lies between the b4 and b3 plates) then sits in series with its units and adds to the node. At code 14 the b4 plate alone adds about 3 units to each node. The extracted biq2 at code 14 therefore still lags the schematic with 26 fixed units by 1.7 degrees at ss_cold to 9.3 degrees at ff_cold (6.4 at tt), and the calibration ends 3 to 4 codes lower than on the schematic. cr and biq1, which take the same code, are then set that many units faster than on the schematic.
+
+| Channel, extracted core | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| code (schematic with 26 fixed units) | 10 (14) | 3 (6) | 21 (25) |
+| peaking time (ns) | 247.0 | 251.2 | 244.3 |
+| nonlinearity (%) | 0.47 | 0.53 | 0.56 |
+| gain (mV/fC) | 20.33 | 17.42 | 23.53 |
+| run time of the bench on one core (min) | 13.6 | 11.7 | 14.5 |
+
+These come from `signoff sim signoff/vilcor.toml channel --corner CORNER -j 1` on the final array. The bench now runs longer than the 10 minutes that the architecture allows it (9 minutes at tt on the schematic). A fixed part cannot follow a wiring that depends on the code. Less wiring on the plates (a wider channel pitch, plate lines kept clear of other plates) or banks of cr and biq1 drawn alike, with the same plate wiring, would close the gap.
 
 ## Failures met and their fixes
 
@@ -31,15 +60,19 @@ The kit's transistor cell leaves less than 0.09 um² of Metal1 on a source or dr
 
 ### Wiring capacitance on the integrating nodes
 
-The first extraction put 181 to 188 fF of wiring on each integrating node (a and out of either side) against a bank of about 420 fF, and moved the biq2 phase at tt from -87.9 to -124.5 degrees. Magic's sidewall model gives about 0.2 fF/um between tracks 0.22 um apart, and the first cut had its channel tracks at a 0.6 um pitch. Channel lines are now 2 um apart and transconductor tracks 1.6 um apart, the triode inputs sit at the inner edge of each stack cell so that the input tracks are a few um long, and the bank columns are 10 um apart. About 115 fF remains on a and 108 fF on out. Most of it comes from the array itself, where the TopMetal1 over each unit's top plate fringes to the Metal5 bottom plate around it (about 0.6 fF a unit) and the column stripes face the shields. The schematic carries no such load, and its C0 is sized without it.
+The first extraction put 181 to 188 fF of wiring on each integrating node (a and out of either side) against a bank of about 420 fF, and moved the biq2 phase at tt from -87.9 to -124.5 degrees. Magic's sidewall model gives about 0.2 fF/um between tracks 0.22 um apart, and the first cut had its channel tracks at a 0.6 um pitch. Channel lines are now 2 um apart and transconductor tracks 1.6 um apart, the triode inputs sit at the inner edge of each stack cell so that the input tracks are a few um long, and the bank columns are 10 um apart. That left 115 fF on a and 108 fF on out with 26 fixed units, and the phase at -111.2 degrees at tt (-93.4 to -125.2 over the corners). Most of it comes from the array itself, where the TopMetal1 over each unit's top plate fringes to the Metal5 bottom plate around it (about 0.6 fF a unit) and the column stripes face the shields. The allowance above takes the rest out of biq2's banks.
 
 ### Asymmetry between the sides
 
-With the columns in the order A C B D D B C A and no shields, the p and n banks had different neighbours, and the summer on one side of the axis gave outn a longer input track than outp. The tone transfer of the two sides then differed by 4.3 %. The shields give every column the same neighbours in the common-centroid order, the top tracks of each side are drawn as long as the mirror image of the other side's, and the summer's inputs straddle the axis. The difference is now 0.9 % at tt and 0.8 % to 0.94 % over the corners, from the remaining differences of the channels above the array.
+With the columns in the order A C B D D B C A and no shields, the p and n banks had different neighbours, and the summer on one side of the axis gave outn a longer input track than outp. The tone transfer of the two sides then differed by 4.3 %. The shields give every column the same neighbours in the common-centroid order, the top tracks of each side are drawn as long as the mirror image of the other side's, and the summer's inputs straddle the axis, which brought the difference to 0.9 %.
+
+The rest came from the switch channel and the tracks above the array. Each plate track ran only from its own columns to its switch, so the tracks of the outer banks A and C were longer than those of B and D, and an off plate carried up to 3.8 fF more wiring on the p side. The tracks above the array were stacked a, out, a, out, so out of the p side lay next to a of the n side (1.5 fF) with no partner on the other side. Every plate track now runs as far as its partner's, and the tracks above the array are stacked out, a, a, out, so that each has the mirror image of its partner's neighbours. The plates of a side now differ by at most 1.8 fF, and the tone transfers by 0.39 % to 0.52 % over the corners.
+
+The middle pair of tracks above the array couples a of the two sides by 1.9 fF (0.6 fF before), and outp and outn are coupled by 4.4 fF. The tone, equal on both sides, does not see these, but the differential signal sees 3.8 fF more on each a and 8.7 fF more on each out than the tone does, which puts biq2's pole frequency for the signal about 1.5 % below the one that the calibration sets.
 
 ### Operating point of the extracted core
 
-ngspice found no operating point for the extracted core at some corners, while the schematic converged. The extracted netlist holds each rhigh segment's body as a net with capacitors only (64 such nets), and the bias loops are slow. benches/core.sp sets gmin to 10 pS, starts from a nodeset near the schematic's levels, runs ngspice's transient fallback for 100 us in 1 us steps and computes one operating point only, for the .ac analysis. A second operating point started from the first one's solution did not converge.
+ngspice finds no operating point for the extracted core by Newton, gmin stepping or source stepping, while the schematic converges. The extracted netlist holds each rhigh segment's body as a net with capacitors only (64 such nets), and the bias loops are slow. benches/core.sp and benches/tone.sp set 1 Tohm from every node to ground and run ngspice's transient fallback, which ramps the supplies over 20 us in 10 ns steps and runs to 100 us, long enough for the bias filters to settle. Coarser steps, no ramp, or a nodeset near the schematic's levels each left the extracted core at NaN at one corner or another. With ngspice's default fallback the tone bench stopped before the bias had settled, and read 0.41 mV of differential tone at tt instead of 0.080 mV. A second operating point started from the first one's solution did not converge.
 
 ## Checks of Magic's own rules
 
@@ -47,4 +80,4 @@ Magic's DRC for the kit also reports Via4 within 0.81 um of a MIM (MIM.i) at the
 
 ## Not yet done
 
-The matched transconductors of the two sides are placed as mirror images, not interdigitated about a common centroid. The core has no layout key in signoff/vilcor.toml yet, so the channel benches still simulate its schematic. The ports are labelled on inner wires rather than brought to the cell's edge.
+The matched transconductors of the two sides are placed as mirror images, not interdigitated about a common centroid. The ports are labelled on inner wires rather than brought to the cell's edge. The off plates' wiring is not yet reduced. The channel bench has run on the extracted core at tt, ss_hot and ff_cold and the tone bench at tt only; ss_cold, ff_hot, the residue bench's mismatch run, and the enc, servo_loop and startup benches have not yet run with the extracted core.
