@@ -62,8 +62,11 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        output, and a DC-coupled limiter stops toggling in 2 to 38 % of parts.
      - A
      - s2d gain of 2, a headroom rule with 3 sigma offset, both limiter inputs AC-coupled alike.
-     - 20-sample mismatch operating point at ss_cold with every shaper node's offset and the
-       limiter inputs, then calibration and a 50 fC pulse on the worst sample: not yet run.
+     - Residue and channel benches with two mismatch samples at ss_cold (``make mismatch``,
+       doc/mismatch.md, schematic): largest offsets from vcm 174 mV at the s2d outputs, 30 mV at
+       cr, 56 mV in biq1, 97 mV at the biq2 outputs and 97 mV at the summers, limiter inputs
+       within 0.33 mV of their return; both samples calibrate (codes 4 and 8) and peak at 247.9
+       and 252.5 ns with inl at most 0.62 %. Twenty samples were not run.
    * - R6
      - Off bank switches whose plates return to 0 V turn on under the negative half of a large
        pulse, so the off units clamp and the 50 fC peak compresses.
@@ -78,8 +81,13 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        nothing else wrong.
      - B
      - A search that ends at code 0 or 31 sets err and restores the code held before it.
-     - Icarus bench with the decision stuck high and stuck low: not yet run. Channel runs of
-       cal_req with no tone and with a 5 mV tone: not yet run.
+     - Icarus bench with the decision stuck high and stuck low: not yet run. Bench recal, a
+       search on cal_req after the tone is cut, two mismatch samples at tt (``make mismatch``,
+       doc/recal.md, schematic before the shaper-front change of ENC run 3): with no tone both
+       samples set err and keep their code. With a 5 mV tone sample 1 sets err and keeps code
+       15, and sample 2 completes the search on code 11 with pulses arriving (13 without, in a
+       control run with no pulses), without err: the detector still works there at 5 mV, and
+       the row as the review wrote it is missed (open).
    * - R8
      - A feedback element slow enough for linearity charges the 6.5 pF input node from 1.6 to
        2.3 V away in about 1 ms, so the first pulses meet a saturated csa.
@@ -124,7 +132,11 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - The csa feedback switch is held closed during every search, including those started by
        cal_req, so no pulse reaches the shaper while the code is being decided.
-     - Channel case with 50 fC pulses during a search and mismatched sides: not yet run.
+     - Bench recal, 50 fC pulses every 4 us during a search on cal_req, two mismatch samples at
+       tt (``make mismatch``, doc/recal.md, schematic before the shaper-front change of ENC run
+       3): sample 1 keeps code 15, sample 2 ends on 11 against 12 before the request. A control
+       run with no pulses keeps 12 in sample 2, so the pulses move the search by one code there
+       in spite of the held csa (open).
    * - S2
      - Comparator offset of 6 mV (3 sigma) against a detector swing of 0.3 V is 1.8 degrees, far
        above the 0.5 degree budget, and the tpeak row runs without mismatch.
