@@ -59,8 +59,8 @@ reason. The figures are recorded in doc/design_review.rst beside the findings th
 ## Tools and commands
 
 The sign-off tool `signoff` is required, with ngspice 45, Icarus Verilog 13, tclsh 8.6 with
-tcltest, Magic 8.3, KLayout's Python module (PYTHON_EXE) and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failed item is on the list of open items.
+tcltest, Magic 8.3, KLayout's Python module (PYTHON_EXE) and the IHP SG13G2 kit under PDK_ROOT.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the list of open items.
 
 | Command | Effect |
 |---|---|
@@ -68,6 +68,8 @@ signed off. SIGNOFF OPEN means that every failed item is on the list of open ite
 | `make layout` | draws the core with Magic into build/layout/core.gds |
 | `make layout-picture` | renders doc/core_layout.png from that GDS |
 | `make test` | builds the logic, runs the tcltest and Icarus tests and `signoff run` on every configuration (this is what .ci/run calls) |
+| `make crossings` | runs the block benches at the crossings of the supply, temperature and passive ranges, outside CI, and writes doc/crossings.md |
+| `make mismatch` | runs the whole channel on a few fixed-seed mismatch samples, outside CI, and writes doc/mismatch.md and doc/recal.md |
 
 ## Files
 
@@ -80,4 +82,6 @@ signed off. SIGNOFF OPEN means that every failed item is on the list of open ite
 | scripts/ | Tcl measurement scripts, with tcltest tests in tests/scripts/ |
 | layout/ | the Magic script that draws the core, and the GDS and picture scripts |
 | signoff/ | the locked limits, the configurations and the list of open items |
+| sweeps/ | configurations of the crossing and mismatch runs kept outside CI |
+| tests/ | tcltest tests of the scripts, the Icarus bench and the planted faults |
 | doc/ | the review table and design notes |
