@@ -7,11 +7,11 @@ before any circuit was drawn. The second review found cases S1 to S6 in the fixe
 review of the first transistor cuts found C1 to C10, most of them in lines that blocks share. Each
 finding below has the test or run that covers it and whether that run has been made on the
 current circuits. A run that is listed as not yet run has not been made, and nothing is claimed
-for it. Figures come from the bench named beside it. Those named as a ``signoff sim`` run or a
-make target come from the schematic with estimated wire loads; since the core is drawn, the
-whole ``signoff run signoff/vilcor.toml`` simulates the extracted core with the schematics of
-the other blocks. Unless another run is named, a figure comes from the whole sign-off run whose
-figures the README's results table holds.
+for it. Figures come from the bench named beside it, and say whether the schematic or the
+extracted core was simulated. Since the core is drawn, the whole ``signoff run
+signoff/vilcor.toml`` simulates the extracted core with the schematics of the other blocks;
+runs of this round named as ``signoff sim`` or a make target before that change used the
+schematic with estimated wire loads.
 
 Severity: A breaks a specification row, B breaks function, C costs margin.
 
