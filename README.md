@@ -24,34 +24,45 @@ channel peaks within 1 % of 250 ns there.
 
 ## Results
 
-Every figure below comes from the schematic, from one `signoff run signoff/vilcor.toml` over the
-five corners of the limits file, with the estimated wire loads. The core is drawn and signed off
-on its own (signoff/core.toml, doc/notes/core-layout.md), but the channel benches do not use its
-extracted netlist yet. The first eleven rows are the specification's, the rest the
-project's own. The ENC is an estimate from .noise.
+Every figure below comes from the final `signoff run` of .ci/run on a clean clone, over the five
+corners of the limits file: signoff/vilcor.toml simulates the extracted core (biq2_p, biq2_n,
+their banks, the summer and the replica summer) with the schematics of the other blocks and
+their estimated wire loads, and signoff/core.toml judges the drawn core alone. The first eleven
+rows are the specification's, the rest the project's own. The ENC is an estimate from .noise.
+Rows marked as mismatch runs hold over 20 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| ENC, 5 pF and 1 nA | 400 e- max | 859 e- | 1029 e- at ss_hot (not met) | enc |
-| peaking time after calibration | 237.5 to 262.5 ns | 252.5 ns | 248.1 ns at ff_cold, 258.3 ns at ss_hot | channel |
+| ENC, 5 pF and 1 nA | 400 e- max | 742 e- on the schematic (the extracted run's search had not ended) | 934 e- at ss_cold (not met) | enc |
+| peaking time after calibration, extracted core | 237.5 to 262.5 ns | 243.9 ns | 243.9 ns at tt, 253.4 ns at ss_hot | channel |
 | calibration time after reset release | 50 us max | 42.5 us | 42.5 us at every corner | channel |
-| nonlinearity, 0 to 50 fC | 1 % max | 0.96 % | 2.59 % at ff_hot (not met) | channel |
-| tone residue, 50 mV tone, 20 mismatch samples | 2 mV max | 1.37 mV | at tt only | residue |
-| power, both supplies | 6 mW max at tt | 3.56 mW | | channel |
-| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 18.89 mV/fC | 15.56 mV/fC at ss_hot (not met) | channel |
-| csa loop phase margin, 5 pF | 60 deg min | 86.5 deg | 83.8 deg at ss_cold | csa_loop |
-| A_V loop phase margin | 45 deg min | 59.3 deg | 54.1 deg at ss_cold | gm_loop |
-| bias start-up after a 1 ms ramp | 10 us max | 63.2 us | 65.7 us at ss_cold (not met) | startup |
+| nonlinearity, 0 to 50 fC | 1 % max | 0.48 % | 0.67 % at ff_hot | channel |
+| tone residue, 50 mV tone, 20 mismatch samples, extracted core | 2 mV max | 0.98 mV | mismatch run at tt | residue |
+| power, both supplies | 6 mW max at tt | 3.69 mW | | channel |
+| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 19.97 mV/fC | 17.35 at ss_hot, 22.98 at ff_cold | channel |
+| csa loop phase margin, 5 pF | 60 deg min | 71.3 deg | 70.4 deg at ss_cold | csa_loop |
+| A_V loop phase margin | 45 deg min | 61.7 deg | 54.3 deg at ss_cold | gm_loop |
+| bias start-up after the supply ramp | 10 us max | 0.45 us | 0.71 us at ss_hot | startup |
 | model peaking time against transistors | 3 % max | no model yet | | |
-| calibrated code (design review R2) | 2 to 29 | 14 | 5 at ss_hot, 27 at ff_cold | channel |
-| detector systematic offset | 0.7 deg max | 0.006 deg | 0.043 deg at ss_hot | phase_det |
-| csa 10 to 90 % rise | 10 ns max | 7.27 ns | 8.79 ns at ss_hot | csa_loop |
-| nominal tone at the shaper outputs | 0.5 mV max | 0.038 mV | 0.066 mV at ff_cold | tone |
-| g_m servo loop phase margin | 45 deg min | 105.1 deg | 93.7 deg at ff_cold | servo_loop |
-| V_DS spread over one shaper side | 1 % max | 0.012 % | 0.028 % at ff_cold | gm_loop |
-| buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 59.4 dB | at tt only | buffer |
-| buffer differential gain | 0.98 to 1.02 | 1.0014 | 1.0015 at ss_hot | buffer |
-| buffer phase margin, 1 pF | 60 deg min | 71.5 deg | 67.0 deg at ff_hot | buffer |
+| calibrated code (design review R2) | 2 to 29 | 9 | 3 at ss_hot, 21 at ff_cold | channel |
+| csa 10 to 90 % rise | 10 ns max | 7.43 ns | 8.21 ns at ss_hot | csa_loop |
+| nominal tone at the shaper outputs | 0.5 mV max | 0.068 mV | 0.098 mV at ff_cold | tone |
+| V_DS spread over one shaper side | 1 % max | 0.011 % | 0.060 % at ff_hot | gm_loop |
+| lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.49 V | 0.42 V at ff_cold | channel |
+| g_m servo loop phase margin | 45 deg min | not finished | 111.7 deg at ss_hot, 114.3 deg at ff_hot; tt, ss_cold and ff_cold had not finished (open) | servo_loop |
+
+The rows of the buffer, the detector, the level shifter and the calibration chain had not all
+finished when this table was written; the run's own table (build/signoff/vilcor/spec/table.md)
+holds them. On the schematic (``signoff sim``) the calibration chain's phase error was at most
+0.41 degree over 20 samples, and its comparator decided wrongly in 4 of 20 (open).
+
+The channel bench also prints, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the common-mode tone
+at the biq2 outputs after calibration (24.2, 24.4, 24.9, 22.7 and 23.2 mV), and the output
+baseline 5 us after a 100 mV supply step toward mid-range (4.3, -23.8, -124.5, 1.9 and 4.5 mV).
+The drawn core alone (signoff/core.toml, extracted) keeps biq2 within 45 degrees of quadrature
+at code 14 (-108.5 degrees at ss_hot) and its two sides' tone transfers within 0.52 %; its planted
+layout fault (one side's bit-4 units on the bit-3 plate track) reads 20 to 26 % and is caught.
+The sweeps outside CI are recorded in doc/crossings.md, doc/mismatch.md and doc/recal.md.
 
 Rows not met, and parts not built, are listed in signoff/pending with their best figure and
 reason. The figures are recorded in doc/design_review.rst beside the findings that they cover.
