@@ -49,12 +49,19 @@ Rows marked as mismatch runs hold over 20 fixed-seed samples at tt.
 | nominal tone at the shaper outputs | 0.5 mV max | 0.068 mV | 0.098 mV at ff_cold | tone |
 | V_DS spread over one shaper side | 1 % max | 0.011 % | 0.060 % at ff_hot | gm_loop |
 | lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.49 V | 0.42 V at ff_cold | channel |
-| g_m servo loop phase margin | 45 deg min | not finished | 111.7 deg at ss_hot, 114.3 deg at ff_hot; tt, ss_cold and ff_cold had not finished (open) | servo_loop |
+| g_m servo loop phase margin | 45 deg min | no crossover found | 111.7 deg at ss_hot, 114.3 deg at ff_hot; ss_cold and ff_cold had not finished (open) | servo_loop |
+| detector systematic offset | 0.7 deg max | 0.007 deg | 0.051 deg at ss_cold | phase_det |
+| buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 60.5 dB | mismatch run at tt | buffer |
+| buffer differential gain | 0.98 to 1.02 | 1.0014 | 1.0029 at ss_cold | buffer |
+| buffer phase margin, 1 pF | 60 deg min | 71.5 deg | 65.0 deg at ff_hot | buffer |
+| level shifter static current | 10000 pA max | 3.6 pA | 561 pA at ff_hot | level_up |
 
-The rows of the buffer, the detector, the level shifter and the calibration chain had not all
-finished when this table was written; the run's own table (build/signoff/vilcor/spec/table.md)
-holds them. On the schematic (``signoff sim``) the calibration chain's phase error was at most
-0.41 degree over 20 samples, and its comparator decided wrongly in 4 of 20 (open).
+The calibration chain's rows (20 mismatch samples) had not finished when this table was
+written; the run's own table (build/signoff/vilcor/spec/table.md) holds them. In the seven samples
+of the final run that had finished, the chain's phase error was at most 0.29 degree and the
+comparator decided rightly. On the schematic
+(``signoff sim``) it was at most 0.41 degree over 20 samples, and the comparator decided wrongly
+in 4 of 20 (open).
 
 The channel bench also prints, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the common-mode tone
 at the biq2 outputs after calibration (24.2, 24.4, 24.9, 22.7 and 23.2 mV), and the output
