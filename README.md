@@ -33,7 +33,7 @@ Rows marked as mismatch runs hold over 20 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| ENC, 5 pF and 1 nA | 400 e- max | 742 e- on the schematic (the extracted run's search had not ended) | 934 e- at ss_cold (not met) | enc |
+| ENC, 5 pF and 1 nA | 400 e- max | 742 e- on the schematic (ngspice failed on the extracted core) | 934 e- at ss_cold (not met) | enc |
 | peaking time after calibration, extracted core | 237.5 to 262.5 ns | 243.9 ns | 243.9 ns at tt, 253.4 ns at ss_hot | channel |
 | calibration time after reset release | 50 us max | 42.5 us | 42.5 us at every corner | channel |
 | nonlinearity, 0 to 50 fC | 1 % max | 0.48 % | 0.67 % at ff_hot | channel |
@@ -49,7 +49,7 @@ Rows marked as mismatch runs hold over 20 fixed-seed samples at tt.
 | nominal tone at the shaper outputs | 0.5 mV max | 0.068 mV | 0.098 mV at ff_cold | tone |
 | V_DS spread over one shaper side | 1 % max | 0.011 % | 0.060 % at ff_hot | gm_loop |
 | lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.49 V | 0.42 V at ff_cold | channel |
-| g_m servo loop phase margin | 45 deg min | no crossover found | 111.7 deg at ss_hot, 114.3 deg at ff_hot; ss_cold and ff_cold had not finished (open) | servo_loop |
+| g_m servo loop phase margin | 45 deg min | no value | 111.7 deg at ss_hot, 114.3 deg at ff_hot; no operating point at tt, ss_cold and ff_cold (open) | servo_loop |
 | detector systematic offset | 0.7 deg max | 0.007 deg | 0.051 deg at ss_cold | phase_det |
 | buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 60.5 dB | mismatch run at tt | buffer |
 | buffer differential gain | 0.98 to 1.02 | 1.0014 | 1.0029 at ss_cold | buffer |
