@@ -102,16 +102,25 @@ proc gate_riser {xfrom xlast ygate y2} {
     return $x
 }
 
-# transconductor with triode input fingers f1 and f2 of length lt, a cascode of nf3
-# fingers of w3 and an output source of nf6 fingers of w6
-proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
+# one triode input finger
+proc triode {w l} {
+    return [device sg13_hv_nmos w $w l $l nf 1 m 1 guard 0 topc 1 botc 1 \
+        viagate 0 viasrc 100 viadrn 100 doports 0]
+}
+
+# transconductor with a cascode of nf3 fingers of w3 and an output source of nf6 fingers of w6.
+# Its triode inputs, fingers f1 and f2 of length lt, sit at the inner edge when given, and
+# otherwise x is brought out there for inputs drawn elsewhere.
+proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
     global ports
 
     # device cells first, since the generator changes the edit cell
     set triode {}
-    foreach w [concat $f2 $f1] {
-        lappend triode [device sg13_hv_nmos w $w l $lt nf 1 m 1 guard 0 topc 1 botc 1 \
-            viagate 0 viasrc 100 viadrn 100 doports 0]
+    if {$inputs ne ""} {
+        lassign $inputs f1 f2 lt
+        foreach w [concat $f2 $f1] {
+            lappend triode [triode $w $lt]
+        }
     }
     set cell_m5 [mos sg13_hv_nmos 2 8 1]
     set cell_m3 [mos sg13_hv_nmos $w3 0.5 $nf3]
@@ -133,7 +142,7 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     set yrow 10.7
 
     # row from the outer edge with the a_v sink and amplifier, the output sources, the cascode,
-    # and the triode inputs at the inner edge where the ports leave
+    # and any triode inputs at the inner edge where the ports leave
     set x5 [expr {1.2 + 4.34}]
     set nmos_end [expr {$x5 + 4.19 + 0.8}]
     set well4_left [expr {$nmos_end + 1.5}]
@@ -144,32 +153,35 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     set x6 [expr {$x8 + 2.19 + 0.8 + 1.2 + $nf6 * 2.19 + 0.15}]
     set well6_right [expr {$x6 + $nf6 * 2.19 + 0.15 + 0.8}]
     set x3 [expr {$well6_right + 1.5 + $nf3 * 0.44 + 0.15}]
-    set xs [expr {$x3 + $nf3 * 0.44 + 0.8 + 1.2 + $lt / 2.0 + 0.34}]
-    set width [expr {max($xs + $lt / 2.0 + 0.34 + 1.2, 40.0)}]
+    set width [expr {max($x3 + $nf3 * 0.44 + 2.0, 40.0)}]
+    set stack_top $yrow
+    if {$inputs ne ""} {
+        set xs [expr {$x3 + $nf3 * 0.44 + 0.8 + 1.2 + $lt / 2.0 + 0.34}]
+        set width [expr {max($xs + $lt / 2.0 + 0.34 + 1.2, 40.0)}]
 
-    # triode stack, m2 fingers at the bottom
-    set y $yrow
-    set drain_bus [expr {$xs - $lt / 2.0 - 0.19}]
-    set source_bus [expr {$xs + $lt / 2.0 + 0.19}]
-    set in1_line [expr {$xs - $lt / 4.0}]
-    set in2_line [expr {$xs + $lt / 4.0}]
-    set gates {}
-    set count2 [llength $f2]
-    set index 0
-    foreach w [concat $f2 $f1] cell $triode {
-        set yc [expr {$y + $w / 2.0 + 0.37}]
-        place $cell $xs $yc
-        # the kit cell leaves under 0.09 um2 of metal1 on a contact of a finger this narrow
-        rect m1 [expr {$drain_bus - 0.35}] [expr {$yc - 0.15}] [expr {$drain_bus + 0.15}] [expr {$yc + 0.15}]
-        rect m1 [expr {$source_bus - 0.15}] [expr {$yc - 0.15}] [expr {$source_bus + 0.35}] [expr {$yc + 0.15}]
-        set line [expr {$index < $count2 ? $in2_line : $in1_line}]
-        via 1 $line [expr {$yc + $w / 2.0 + 0.22}]
-        via 1 $line [expr {$yc - $w / 2.0 - 0.22}]
-        set y [expr {$yc + $w / 2.0 + 0.37 + 0.3}]
-        incr index
+        # triode stack, m2 fingers at the bottom
+        set y $yrow
+        set drain_bus [expr {$xs - $lt / 2.0 - 0.19}]
+        set source_bus [expr {$xs + $lt / 2.0 + 0.19}]
+        set in1_line [expr {$xs - $lt / 4.0}]
+        set in2_line [expr {$xs + $lt / 4.0}]
+        set count2 [llength $f2]
+        set index 0
+        foreach w [concat $f2 $f1] cell $triode {
+            set yc [expr {$y + $w / 2.0 + 0.37}]
+            place $cell $xs $yc
+            # the kit cell leaves under 0.09 um2 of metal1 on a contact of a finger this narrow
+            rect m1 [expr {$drain_bus - 0.35}] [expr {$yc - 0.15}] [expr {$drain_bus + 0.15}] [expr {$yc + 0.15}]
+            rect m1 [expr {$source_bus - 0.15}] [expr {$yc - 0.15}] [expr {$source_bus + 0.35}] [expr {$yc + 0.15}]
+            set line [expr {$index < $count2 ? $in2_line : $in1_line}]
+            via 1 $line [expr {$yc + $w / 2.0 + 0.22}]
+            via 1 $line [expr {$yc - $w / 2.0 - 0.22}]
+            set y [expr {$yc + $w / 2.0 + 0.37 + 0.3}]
+            incr index
+        }
+        set stack_top [expr {$y - 0.3}]
+        set stack_bottom [expr {$yrow + [lindex $f2 0] / 2.0 + 0.37}]
     }
-    set stack_top [expr {$y - 0.3}]
-    set stack_bottom [expr {$yrow + [lindex $f2 0] / 2.0 + 0.37}]
 
     # m5, a_v current sink
     set o5 [mos_origin $yrow 2]
@@ -197,25 +209,31 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     set row_top [expr {max($stack_top, $top5 + 0.37, $top3 + 0.37, $top4 + 0.37, $top8 + 0.37, $top6 + 0.37)}]
 
     # channel tracks
+    set nets {x out gate drive vn vp}
+    if {$inputs ne ""} {
+        lappend nets in1 in2
+    }
     set base [expr {$row_top + 0.9}]
-    foreach net {x out gate drive vn vp in1 in2} {
+    foreach net $nets {
         set track($net) $base
+        set reach($net) {}
         set base [expr {$base + 1.6}]
     }
     set height [expr {$base - 0.8}]
-    foreach net {x out gate drive vn vp in1 in2} {
-        set reach($net) {}
-    }
 
     # triode connections
-    strip $drain_bus $stack_bottom $track(x)
-    lappend reach(x) $drain_bus
-    strip $in1_line [expr {$yrow + 0.15}] $track(in1)
-    lappend reach(in1) $in1_line
-    strip $in2_line [expr {$yrow + 0.15}] $track(in2)
-    lappend reach(in2) $in2_line
-    strip $source_bus $stack_top $rail_vss
-    via 1 $source_bus $ytap
+    if {$inputs ne ""} {
+        strip $drain_bus $stack_bottom $track(x)
+        lappend reach(x) $drain_bus
+        strip $in1_line [expr {$yrow + 0.15}] $track(in1)
+        lappend reach(in1) $in1_line
+        strip $in2_line [expr {$yrow + 0.15}] $track(in2)
+        lappend reach(in2) $in2_line
+        strip $source_bus $stack_top $rail_vss
+        via 1 $source_bus $ytap
+    } else {
+        lappend reach(x) $width
+    }
 
     # m5 drain to drive, source to vss, gate to vn
     set ys5 [expr {$o5 - 0.095}]
@@ -324,7 +342,7 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
     lappend reach(drive) $xl
 
     # tracks and rails, the ports reaching the inner edge
-    foreach net {x out gate drive vn vp in1 in2} {
+    foreach net $nets {
         set xs_net $reach($net)
         if {$net in {out vn vp in1 in2}} {
             lappend xs_net $width
@@ -335,9 +353,13 @@ proc gm_cell {name f1 f2 lt nf3 w3 nf6 w6} {
         hwire m3 $y 0.3 $width 0.5
     }
 
-    set ports($name) [dict create out $track(out) vn $track(vn) vp $track(vp) \
-        in1 $track(in1) in2 $track(in2) vss $rail_vss vdd $rail_vdd vtune $rail_vtune \
-        width $width height $height]
+    set ports($name) [dict create width $width height $height vss $rail_vss vdd $rail_vdd \
+        vtune $rail_vtune]
+    foreach net {x out vn vp in1 in2} {
+        if {[info exists track($net)]} {
+            dict set ports($name) $net $track($net)
+        }
+    }
 }
 
 # bank units of the four banks in one array, dummy ring, plate switches and their channel
@@ -655,22 +677,212 @@ proc pin {name layer x y} {
     port make
 }
 
+# x of a gate line over the left or right input column, the column's own side outermost
+proc gate_x {axis d column side net} {
+    set offset [dict get {a 3.0 out 1.8 inverse 0.6 in 1.8 tone 0.0} $net]
+    set s [expr {$column eq "left" ? -1 : 1}]
+    set own [expr {$column eq "left" ? "p" : "n"}]
+    return [expr {$axis + $s * ($d + ($side eq $own ? $offset : -$offset))}]
+}
+
+# substrate tap across the input block, if half is above 0, and a vss track to both side channels
+proc block_tap {axis y half} {
+    upvar line line reach reach
+    if {$half > 0} {
+        tap p [expr {$axis - $half}] $y [expr {$axis + $half}]
+        vias 1 3 $axis $y
+    }
+    foreach side {p n} {
+        hwire m3 $y $line($side,vss) $axis
+        via 3 $line($side,vss) $y
+        lappend reach($side,vss) $y
+    }
+}
+
+# triode inputs of both sides in two columns astride the axis, a stack for each transconductor.
+# Every row holds one finger of each side. The p side's is on the left in rows 0 and 3 of every
+# four and on the right in the others, so that both sides of a device with an even count share
+# its centroid, and the right column is the mirror image of the left with the sides exchanged.
+# Drains go to buses at the outer ends, the column's own side on the nearer one, and sources
+# to a vss bus on the axis.
+proc input_block {axis y stacks risers} {
+    upvar line line reach reach
+    set d 5.6
+    set half [expr {$d + 4.4}]
+    set contact 4.19
+    set spread 0.7
+    set sign(left) -1
+    set sign(right) 1
+    set own(left) p
+    set own(right) n
+    set column_of(p) left
+    set column_of(n) right
+    set other(p) n
+    set other(n) p
+    set other(left) right
+    set other(right) left
+
+    foreach {cell length inputs entries} $stacks {
+        # substrate tap and vss track under the stack
+        set ytap $y
+        block_tap $axis $ytap $half
+        set sources [list $ytap]
+        foreach column {left right} {
+            set drains($column,near) {}
+            set drains($column,far) {}
+        }
+
+        # rows, with a wider gap where the gate net changes
+        set y [expr {$ytap + 0.7}]
+        set row 0
+        set previous {}
+        foreach {input fingers} $inputs {
+            set net [lindex $fingers 0]
+            foreach w [lrange $fingers 1 end] {
+                set left [expr {$row % 4 == 0 || $row % 4 == 3 ? "p" : "n"}]
+                if {$previous ne "" && $previous ne "$left,$net"} {
+                    set y [expr {$y + $spread}]
+                }
+                set previous $left,$net
+                set yc [expr {$y + $w / 2.0 + 0.37}]
+                foreach column {left right} {
+                    set s $sign($column)
+                    set side [expr {$column eq "left" ? $left : $other($left)}]
+                    set xc [expr {$axis + $s * $d}]
+                    place [triode $w $length] $xc $yc
+                    # the kit cell leaves under 0.09 um2 of metal1 on a contact of a finger this narrow
+                    rect m1 [expr {$xc - $contact - 0.35}] [expr {$yc - 0.15}] [expr {$xc - $contact + 0.15}] [expr {$yc + 0.15}]
+                    rect m1 [expr {$xc + $contact - 0.15}] [expr {$yc - 0.15}] [expr {$xc + $contact + 0.35}] [expr {$yc + 0.15}]
+                    set xg [gate_x $axis $d $column $side $net]
+                    foreach yg [list [expr {$yc - $w / 2.0 - 0.22}] [expr {$yc + $w / 2.0 + 0.22}]] {
+                        via 1 $xg $yg
+                        lappend gate($column,$side,$net) $yg
+                    }
+                    set bus [expr {$side eq $own($column) ? "near" : "far"}]
+                    set xb [expr {$axis + $s * ($d + ($bus eq "near" ? 5.2 : 6.6))}]
+                    hwire m2 $yc [expr {$xc + $s * $contact}] $xb 0.3
+                    via 2 $xb $yc
+                    lappend drains($column,$bus) $yc
+                    hwire m2 $yc [expr {$xc - $s * $contact}] $axis 0.3
+                }
+                via 2 $axis $yc
+                lappend sources $yc
+                set y [expr {$yc + $w / 2.0 + 0.37 + 0.3}]
+                incr row
+            }
+        }
+        set top [expr {$y - 0.3}]
+
+        # a stack fed from the side gets a tap above it too, so that the two sides' tracks in the
+        # gap each have vss on one side and the other's track on the other.
+        set y [expr {$top + 0.7}]
+        if {$entries ne ""} {
+            block_tap $axis $y $half
+            lappend sources $y
+            set y [expr {$y + 2.0}]
+        }
+        vwire m3 $axis [tcl::mathfunc::min {*}$sources] [tcl::mathfunc::max {*}$sources]
+
+        # each side's two drain buses joined on metal4 and taken out at its own edge
+        set ymid [expr {($ytap + $top) / 2.0}]
+        foreach side {p n} shift {-0.5 0.5} {
+            set column $column_of($side)
+            set s $sign($column)
+            set ylink [expr {$ymid + $shift}]
+            set xnear [expr {$axis + $s * ($d + 5.2)}]
+            set xfar [expr {$axis - $s * ($d + 6.6)}]
+            set xedge [expr {$axis + $s * ($d + 7.4)}]
+            set ys [concat $drains($column,near) $ylink]
+            vwire m3 $xnear [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+            set ys [concat $drains($other($column),far) $ylink]
+            vwire m3 $xfar [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+            hwire m4 $ylink $xedge $xfar
+            foreach x [list $xnear $xfar $xedge] {
+                via 3 $x $ylink
+            }
+            hwire m3 $ylink $line($side,${cell}_x) $xedge
+            via 3 $line($side,${cell}_x) $ylink
+            lappend reach($side,${cell}_x) $ylink
+        }
+
+        # gate lines fed from the side channels, the tone on one track across for both sides
+        foreach {side net} $entries {
+            set owners [expr {$side eq "both" ? {p n} : [list $side]}]
+            set xs {}
+            foreach owner $owners {
+                lappend xs $line($owner,$net)
+            }
+            foreach column {left right} {
+                foreach owner $owners {
+                    set xg [gate_x $axis $d $column $owner $net]
+                    via 2 $xg $y
+                    lappend gate($column,$owner,$net) $y
+                    lappend xs $xg
+                }
+            }
+            hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            foreach owner $owners {
+                via 3 $line($owner,$net) $y
+                lappend reach($owner,$net) $y
+            }
+            set y [expr {$y + 2.0}]
+        }
+    }
+    block_tap $axis $y 0
+
+    # gate lines of the integrating nodes reach down to their tracks below the block, and on to
+    # the lowest, so that each crosses the other three.
+    set lowest [tcl::mathfunc::min {*}[dict values $risers]]
+    foreach {key ytrack} $risers {
+        lassign [split $key ,] side net
+        foreach column {left right} {
+            set xg [gate_x $axis $d $column $side $net]
+            via 2 $xg $ytrack
+            lappend gate($column,$side,$net) $ytrack $lowest
+        }
+    }
+    foreach key [array names gate] {
+        lassign [split $key ,] column side net
+        set xg [gate_x $axis $d $column $side $net]
+        rect m2 [expr {$xg - 0.1}] [tcl::mathfunc::min {*}$gate($key)] [expr {$xg + 0.1}] [tcl::mathfunc::max {*}$gate($key)]
+    }
+    return $y
+}
+
 proc core_cell {} {
     global ports
 
-    gm_cell gm_in {0.55 0.55 0.55 0.54 0.54 0.54} {0.44 0.44} 8 5 3.32 5 9.96
-    gm_cell gm_loss {0.48 0.48} {0.43 0.43} 8 2 3.64 2 10.92
-    gm_cell gm_int {0.43 0.43 0.42} {0.48 0.48} 8 3 2.99 3 8.96
-    gm_cell gm_inv {0.6} {0.6} 8 2 2.4 2 7.2
-    gm_cell gm_sum {0.5} {0.5} 12 1 2.67 1 8
+    gm_cell gm_in 5 3.32 5 9.96
+    gm_cell gm_loss 2 3.64 2 10.92
+    gm_cell gm_int 3 2.99 3 8.96
+    gm_cell gm_inv 2 2.4 2 7.2
+    gm_cell gm_sum 1 2.67 1 8 {{0.5} {0.5} 12}
     bank_cell bank
     summer_cell summer
+
+    # biquad inputs, a stack for each transconductor from the bottom, each device with its gate
+    # net and finger widths, in2 first as in the summer's cell, then the tracks fed from the side
+    set inputs {
+        gm_int 8 {in2 {out 0.48 0.48} in1 {a 0.43 0.43 0.42}} {}
+        gm_loss 8 {in2 {inverse 0.43 0.43} in1 {a 0.48 0.48}} {p inverse n inverse}
+        gm_inv 8 {in2 {inverse 0.6} in1 {out 0.6}} {}
+        gm_in 8 {in2 {tone 0.44 0.44} in1 {in 0.55 0.55 0.55 0.54 0.54 0.54}} {p in both tone n in}
+    }
+    # their device cells first, since the generator changes the edit cell
+    foreach {cell length fingers entries} $inputs {
+        foreach {input list} $fingers {
+            foreach w [lrange $list 1 end] {
+                triode $w $length
+            }
+        }
+    }
 
     load core
     box values 0 0 0 0
 
     # floorplan symmetric about a vertical axis, with the array in the middle, each side's
-    # transconductors in a stack facing it through a channel, the summer above and its replica below
+    # transconductors in a stack facing it through a channel, both sides' triode inputs in one
+    # block on the axis above the array, the summer above that and its replica below
     set stack {gm_inv gm_loss gm_int gm_in}
     set wg 0
     set stack_height 0.0
@@ -678,7 +890,7 @@ proc core_cell {} {
         set wg [expr {max($wg, [dict get $ports($cell) width])}]
         set stack_height [expr {$stack_height + [dict get $ports($cell) height] + 1.0}]
     }
-    set lines {vss vdd vtune vp vn in tone inverse a out}
+    set lines {vss vdd vtune vp vn gm_in_x gm_loss_x gm_int_x gm_inv_x in tone inverse a out}
     set wc [expr {2.0 * [llength $lines] + 1.0}]
     set wb [dict get $ports(bank) width]
     set hb [dict get $ports(bank) height]
@@ -733,10 +945,10 @@ proc core_cell {} {
 
     # biquad transconductors, the n side mirrored, the stack ending level with the array
     set wiring {
-        gm_in {out a in1 in in2 tone}
-        gm_loss {out a in1 a in2 inverse}
-        gm_int {out out in1 a in2 out}
-        gm_inv {out inverse in1 out in2 inverse}
+        gm_in {out a x gm_in_x}
+        gm_loss {out a x gm_loss_x}
+        gm_int {out out x gm_int_x}
+        gm_inv {out inverse x gm_inv_x}
     }
     set ybase [expr {max($yb + 3.0, $yb + $hb - $stack_height)}]
     foreach cell $stack {
@@ -785,8 +997,12 @@ proc core_cell {} {
         hwire m3 $yt($bank) $left $right
     }
 
+    # triode inputs on the axis above the integrating tracks
+    set risers [list p,out $yt(C) p,a $yt(A) n,a $yt(B) n,out $yt(D)]
+    set ycolumn [input_block $axis [expr {$ytop + 8.5}] $inputs $risers]
+
     # summer at the top, fed through a channel of its own
-    set y [expr {$ytop + 4 * 2.0 + 0.5}]
+    set y [expr {$ycolumn + 2.0}]
     foreach net {outp outn vp vn vtune vdd vss} {
         set track(high,$net) $y
         set span(high,$net) {}
@@ -839,8 +1055,12 @@ proc core_cell {} {
     }
 }
 
-# written into the working directory
-core_cell
+# written into the working directory. Magic would exit with status 0 after a Tcl error and
+# leave the previous GDS in place, so an error ends the run with status 1.
+if {[catch {core_cell}]} {
+    puts stderr $::errorInfo
+    exit 1
+}
 load core
 gds write core.gds
 quit -noprompt
