@@ -1,16 +1,37 @@
 # Core layout first cut
 
-The core (both biq2, their four banks, the summer and the replica summer) is drawn by layout/core.tcl from the kit's Magic generators, and `make layout` writes build/layout/core.gds. The bank units of all four banks sit in one array of ten columns by 26 rows, in the column order A B C D D C B A between dummy columns, with a row of dummies above and below. A and C are the p side's first and second integrator, B and D the n side's. Each bank has 16 fixed units in the lowest 8 rows of its two columns, then its switched units. A grounded TopMetal1 shield runs between every pair of columns. Each side's four transconductors are stacked beside the array, the n side a mirror image of the p side, and reach it through a channel of vertical Metal4 lines. The summer is placed above the array with its two inputs on either side of the axis, and the replica summer below it, upside down. The tone coupling network is no longer part of the core but a cell of its own, tone_in, so that the core's tone port is the coupled tone.
+The core (both biq2, their four banks, the summer and the replica summer) is drawn by layout/core.tcl from the kit's Magic generators, and `make layout` writes build/layout/core.gds. The bank units of all four banks sit in one array of ten columns by 26 rows, in the column order A B C D D C B A between dummy columns, with a row of dummies above and below. A and C are the p side's first and second integrator, B and D the n side's. Each bank has 16 fixed units in the lowest 8 rows of its two columns, then its switched units. A grounded TopMetal1 shield runs between every pair of columns. Each side's four transconductors are stacked beside the array, the n side a mirror image of the p side, and reach it through a channel of vertical Metal4 lines. Their triode input fingers, which set g_m, are drawn apart from them in one input block on the axis above the array, where the two sides' fingers of every device are interdigitated about a common centroid. The summer is placed above the array with its two inputs on either side of the axis, and the replica summer below it, upside down. The tone coupling network is no longer part of the core but a cell of its own, tone_in, so that the core's tone port is the coupled tone.
 
 signoff/core.toml judges the drawn core. Its row holds the biq2 phase from the coupled tone at code 14 with the half unit, on the extracted core. signoff/vilcor.toml simulates the extracted core in every bench of the channel, with the schematics of the other blocks.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| biq2 phase, extracted (deg) | -94.3 | -106.2 | -108.5 | -79.0 | -79.6 |
+| biq2 phase, extracted (deg) | -92.5 | -104.2 | -107.0 | -76.8 | -77.8 |
 | biq2 phase, schematic (deg) | -68.6 | -80.5 | -83.0 | -55.4 | -55.9 |
-| tone transfer, difference of the sides, extracted (%) | 0.47 | 0.50 | 0.52 | 0.39 | 0.40 |
+| tone transfer, difference of the sides, extracted (%) | 0.15 | 0.19 | 0.21 | 0.09 | 0.10 |
 
-The extracted figures come from `signoff run signoff/core.toml`, the schematic ones from `signoff sim signoff/core.toml core --schematic`. The extracted core has no DRC violation, matches its schematic (168 devices, 26 ports) and covers 94223 um². Its wiring carries 2507 fF in all.
+The extracted figures come from `signoff run signoff/core.toml`, which passes, the schematic ones from `signoff sim signoff/core.toml core --schematic`. The extracted core has no DRC violation, matches its schematic (168 devices, 26 ports) and covers 108959 um². Its wiring carries 2632 fF in all. The same run on the layout with the triode inputs beside their cascodes gave -94.3 degrees and 0.47 % at tt, 94223 um² and 2507 fF.
+
+## Input block
+
+The input block holds the 38 triode fingers of both biq2, all 8 um long, in two columns whose centres lie 5.6 um either side of the axis, with a stack for each transconductor. From the bottom the stacks are those of int, loss, inv and in, so that the gate lines of a and out are the shortest. Every row holds one finger of each side, of the same device and width. The p side's finger sits in the left column in rows 0 and 3 of every four rows of a stack and in the right column in rows 1 and 2, and the n side's in the other column. A device with an even number of fingers a side therefore has half of each side's fingers in each column, and both sides share its centroid in both directions. The right column is the mirror image of the left with the sides exchanged, so that both sides carry the same wiring, as in the rest of the core.
+
+| Transconductor | Device, gate net | Fingers a side (um) | Centroids of the two sides |
+|---|---|---|---|
+| int | in2, out | 0.48, 0.48 | common |
+| int | in1, a | 0.43, 0.43, 0.42 | 3.7 um apart across the axis |
+| loss | in2, inverse | 0.43, 0.43 | common |
+| loss | in1, a | 0.48, 0.48 | common |
+| inv | in2, inverse | 0.6 | 11.2 um apart across the axis |
+| inv | in1, out | 0.6 | 11.2 um apart, the other way |
+| in | in2, tone | 0.44, 0.44 | common |
+| in | in1, in | 0.55, 0.55, 0.55, 0.54, 0.54, 0.54 | common |
+
+A device with an odd count cannot have half of each side's fingers in each column, and splitting its fingers would take them below the 0.43 um at which every cell rests near vcm. Before, the two sides' triode stacks lay 155 um apart.
+
+Drains go to Metal3 buses at the outer ends of the columns, the column's own side on the nearer bus, and each side's two buses are joined across the block on Metal4 and taken out to the side channel on its own side. Sources go to a vss bus on the axis. The gate lines run on Metal2 over the fingers, the column's own side outermost. Those of a and out run down to the four tracks above the array and on to the lowest of them, so that each crosses the other three. inverse and in come in from the side channels over the gap above their stacks, each side's track between a vss track and the other side's track, and the tone comes in from both side channels on one track across the block. Every stack sits on a substrate tap, and fingers of different gate nets are 1 um apart instead of 0.3 um.
+
+The drain nodes x of the eight transconductors carry 25 to 31 fF of wiring, against 8 to 17 fF with the inputs beside their cascodes (`signoff extract signoff/core.toml core`). In the gm_loop deck that `signoff sim signoff/vilcor.toml gm_loop --corner tt` writes (schematic), 20 fF more on each x moves the A_V loop's phase margin from 61.7 to 61.2 degrees. The tone port carries 69 fF (56 fF before), inp and inn 21 fF (14 fF) and each inverse 36 fF (28 fF).
 
 ## Wiring allowance in biq2's banks
 
@@ -23,8 +44,9 @@ The count is the net's capacitance in `signoff extract signoff/core.toml core`, 
 | 26 fixed units | 114.7 | 107.7 | 11.0 | 10.4 |
 | 15 fixed units on a, 16 on out | 105.4 | 99.2 | 10.1 | 9.5 |
 | 16 fixed units, final tracks | 106.3 | 99.4 | 10.2 | 9.6 |
+| 16 fixed units, input block | 105.9 | 98.0 | 10.2 | 9.4 |
 
-Both counts round to 10. The schematic, with no wiring, now reads about 20 degrees nearer zero than the extracted core, so the core row's limit of -135 to -45 degrees is meant for the extracted core, where it still leaves the detector its margin. The schematic alone comes within 10 degrees of the limit at ff_cold. A schematic run of the channel (`--schematic`) no longer stands for the product, because biq2's banks there have a quarter less capacitance near the middle code and the search ends on a higher one.
+Both counts round to 10, with the input block too, so biq2's banks keep 16 fixed units. The input block takes the a and out gate connections out of the transconductor cells and the side channels and gives each net two Metal2 lines over the block instead, which leaves each total within 2 fF of the layout before. outp carries 97.6 fF and outn 98.4 fF, and a 105.8 and 106.1 fF. The schematic, with no wiring, now reads about 20 degrees nearer zero than the extracted core, so the core row's limit of -135 to -45 degrees is meant for the extracted core, where it still leaves the detector its margin. The schematic alone comes within 10 degrees of the limit at ff_cold. A schematic run of the channel (`--schematic`) no longer stands for the product, because biq2's banks there have a quarter less capacitance near the middle code and the search ends on a higher one.
 
 ### Off plates
 
@@ -38,7 +60,7 @@ The allowance holds with every bit on. The plate of a switched-off bit floats, a
 | gain (mV/fC) | 20.33 | 17.42 | 23.53 |
 | run time of the bench on one core (min) | 13.6 | 11.7 | 14.5 |
 
-These come from `signoff sim signoff/vilcor.toml channel --corner CORNER -j 1` on the final array. The bench now runs longer than the 10 minutes that the architecture allows it (9 minutes at tt on the schematic). A fixed part cannot follow a wiring that depends on the code. Less wiring on the plates (a wider channel pitch, plate lines kept clear of other plates) or banks of cr and biq1 drawn alike, with the same plate wiring, would close the gap.
+These come from `signoff sim signoff/vilcor.toml channel --corner CORNER -j 1` on the final array, with the triode inputs still beside their cascodes, and have not been taken again with the input block. The lag behind the 26-unit schematic above was measured on that layout as well. The bench now runs longer than the 10 minutes that the architecture allows it (9 minutes at tt on the schematic). A fixed part cannot follow a wiring that depends on the code. Less wiring on the plates (a wider channel pitch, plate lines kept clear of other plates) or banks of cr and biq1 drawn alike, with the same plate wiring, would close the gap.
 
 ## Failures met and their fixes
 
@@ -60,15 +82,25 @@ The kit's transistor cell leaves less than 0.09 um² of Metal1 on a source or dr
 
 ### Wiring capacitance on the integrating nodes
 
-The first extraction put 181 to 188 fF of wiring on each integrating node (a and out of either side) against a bank of about 420 fF, and moved the biq2 phase at tt from -87.9 to -124.5 degrees. Magic's sidewall model gives about 0.2 fF/um between tracks 0.22 um apart, and the first cut had its channel tracks at a 0.6 um pitch. Channel lines are now 2 um apart and transconductor tracks 1.6 um apart, the triode inputs sit at the inner edge of each stack cell so that the input tracks are a few um long, and the bank columns are 10 um apart. That left 115 fF on a and 108 fF on out with 26 fixed units, and the phase at -111.2 degrees at tt (-93.4 to -125.2 over the corners). Most of it comes from the array itself, where the TopMetal1 over each unit's top plate fringes to the Metal5 bottom plate around it (about 0.6 fF a unit) and the column stripes face the shields. The allowance above takes the rest out of biq2's banks.
+The first extraction put 181 to 188 fF of wiring on each integrating node (a and out of either side) against a bank of about 420 fF, and moved the biq2 phase at tt from -87.9 to -124.5 degrees. Magic's sidewall model gives about 0.2 fF/um between tracks 0.22 um apart, and the first cut had its channel tracks at a 0.6 um pitch. Channel lines are now 2 um apart and transconductor tracks 1.6 um apart, the triode inputs sat at the inner edge of each stack cell (they have since moved to the input block) so that the input tracks were a few um long, and the bank columns are 10 um apart. That left 115 fF on a and 108 fF on out with 26 fixed units, and the phase at -111.2 degrees at tt (-93.4 to -125.2 over the corners). Most of it comes from the array itself, where the TopMetal1 over each unit's top plate fringes to the Metal5 bottom plate around it (about 0.6 fF a unit) and the column stripes face the shields. The allowance above takes the rest out of biq2's banks.
 
 ### Asymmetry between the sides
 
 With the columns in the order A C B D D B C A and no shields, the p and n banks had different neighbours, and the summer on one side of the axis gave outn a longer input track than outp. The tone transfer of the two sides then differed by 4.3 %. The shields give every column the same neighbours in the common-centroid order, the top tracks of each side are drawn as long as the mirror image of the other side's, and the summer's inputs straddle the axis, which brought the difference to 0.9 %.
 
-The rest came from the switch channel and the tracks above the array. Each plate track ran only from its own columns to its switch, so the tracks of the outer banks A and C were longer than those of B and D, and an off plate carried up to 3.8 fF more wiring on the p side. The tracks above the array were stacked a, out, a, out, so out of the p side lay next to a of the n side (1.5 fF) with no partner on the other side. Every plate track now runs as far as its partner's, and the tracks above the array are stacked out, a, a, out, so that each has the mirror image of its partner's neighbours. The plates of a side now differ by at most 1.8 fF, and the tone transfers by 0.39 % to 0.52 % over the corners.
+The rest came from the switch channel and the tracks above the array. Each plate track ran only from its own columns to its switch, so the tracks of the outer banks A and C were longer than those of B and D, and an off plate carried up to 3.8 fF more wiring on the p side. The tracks above the array were stacked a, out, a, out, so out of the p side lay next to a of the n side (1.5 fF) with no partner on the other side. Every plate track now runs as far as its partner's, and the tracks above the array are stacked out, a, a, out, so that each has the mirror image of its partner's neighbours. The plates of a side now differ by at most 1.8 fF, and the tone transfers differed by 0.39 % to 0.52 % over the corners. With the triode inputs in the input block they differ by 0.09 % to 0.21 % (the table at the top).
 
-The middle pair of tracks above the array couples a of the two sides by 1.9 fF (0.6 fF before), and outp and outn are coupled by 4.4 fF. The tone, equal on both sides, does not see these, but the differential signal sees 3.8 fF more on each a and 8.7 fF more on each out than the tone does, which puts biq2's pole frequency for the signal about 1.5 % below the one that the calibration sets.
+The middle pair of tracks above the array and the input block couple a of the two sides by 4.1 fF, and outp and outn by 5.5 fF. With the inputs beside their cascodes these were 1.9 fF and 4.4 fF. The tone, equal on both sides, does not see them, but the differential signal sees 8.2 fF more on each a and 10.9 fF more on each out than the tone does. That puts biq2's pole frequency for the signal about 2.3 % below the one that the calibration sets, against 1.5 % before, scaled from the same estimate.
+
+### Interdigitated inputs in one column
+
+The inputs were first drawn in one column on the axis, with the two sides' fingers of each device in the order p n n p. That gives a device with an even count an exact common centroid, but not equal wiring, because such a device has the same side at both of its ends, next to a tap or another device. With a tap between devices and 1 um between fingers of different nets, a of the p side carried 104.6 fF and a of the n side 103.2 fF (`signoff extract signoff/core.toml core`), and the tone transfers differed by 0.82 % at tt (`signoff sim signoff/core.toml core --corner tt`, extracted). With the fingers 0.3 um apart, the two sides' a were also coupled by 7.4 fF. The two columns, the right the mirror image of the left with the sides exchanged, give both sides the same wiring again.
+
+The block's lowest vss track first lay 1.5 um above the out track of the n side, whose partner on the p side has the array below it instead. outn then carried 1.1 fF more than outp. The block now starts 2.5 um above that track, where the summer's channel used to be.
+
+### Stale layout after a script error
+
+Magic ends with status 0 after a Tcl error in its script, so `make layout` succeeded and left the previous GDS in place. layout/core.tcl now ends the run with status 1 and the Tcl trace in build/layout/magic.log when drawing fails.
 
 ### Operating point of the extracted core
 
@@ -80,4 +112,4 @@ Magic's DRC for the kit also reports Via4 within 0.81 um of a MIM (MIM.i) at the
 
 ## Not yet done
 
-The matched transconductors of the two sides are placed as mirror images, not interdigitated about a common centroid. The ports are labelled on inner wires rather than brought to the cell's edge. The off plates' wiring is not yet reduced. The channel bench has run on the extracted core at tt, ss_hot and ff_cold and the tone bench at tt only; ss_cold, ff_hot, the residue bench's mismatch run, and the enc, servo_loop and startup benches have not yet run with the extracted core.
+The benches of signoff/vilcor.toml have not run on the core with the input block. The block makes the core about 15 % larger, and the space beside it, above the transconductor stacks, is unused. The ports are labelled on inner wires rather than brought to the cell's edge. The off plates' wiring is not yet reduced. The channel bench has run on the extracted core at tt, ss_hot and ff_cold and the tone bench at tt only; ss_cold, ff_hot, the residue bench's mismatch run, and the enc, servo_loop and startup benches have not yet run with the extracted core.
