@@ -1,5 +1,6 @@
 g_m servo loop of the bias cell with every V_DS load of the channel, code 13 with the half unit
 .include $ROOT/top/analog.spice
+.option rshunt=1e12
 
 vsup supply 0 {vdd}
 rsup supply vdd 0.5
