@@ -127,7 +127,8 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
     set cell_m4 [mos sg13_hv_pmos 4 1.5 2]
     set cell_m8 [mos sg13_hv_pmos 1.7 4 1]
     set cell_m6 [mos sg13_hv_pmos $w6 4 $nf6]
-    set cell_r [device rhigh w 0.5 l 27.5 m 1 nx 1 guard 0 bar 0 doports 0]
+    set resistor_length 110.0
+    set cell_r [device rhigh w 0.5 l $resistor_length m 1 nx 1 guard 0 bar 0 doports 0]
     set cell_c [device cap_cmim w 4 l 4 doports 0]
 
     load $name
@@ -153,11 +154,23 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
     set x6 [expr {$x8 + 2.19 + 0.8 + 1.2 + $nf6 * 2.19 + 0.15}]
     set well6_right [expr {$x6 + $nf6 * 2.19 + 0.15 + 0.8}]
     set x3 [expr {$well6_right + 1.5 + $nf3 * 0.44 + 0.15}]
-    set width [expr {max($x3 + $nf3 * 0.44 + 2.0, 40.0)}]
-    set stack_top $yrow
+    set width [expr {$x3 + $nf3 * 0.44 + 2.0}]
     if {$inputs ne ""} {
         set xs [expr {$x3 + $nf3 * 0.44 + 0.8 + 1.2 + $lt / 2.0 + 0.34}]
-        set width [expr {max($xs + $lt / 2.0 + 0.34 + 1.2, 40.0)}]
+        set width [expr {$xs + $lt / 2.0 + 0.34 + 1.2}]
+    }
+
+    # a row shorter than the level shift resistor moves to the inner edge, so that the tracks
+    # of the ports keep their length
+    set shift [expr {max(0.0, $resistor_length + 2 * 0.61 + 1.6 - $width)}]
+    foreach position {x5 nmos_end well4_left x4 well4_right well6_left x8 x6 well6_right x3 xs width} {
+        if {[info exists $position]} {
+            set $position [expr {[set $position] + $shift}]
+        }
+    }
+
+    set stack_top $yrow
+    if {$inputs ne ""} {
 
         # triode stack, m2 fingers at the bottom
         set y $yrow
@@ -294,37 +307,25 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
     rect nwell $well6_left $well_bottom $well6_right $well_top
     tap n [expr {$well6_left + 0.8}] $ytap [expr {$well6_right - 0.8}]
 
-    # level shift resistor, four segments in series
-    set xr [expr {0.8 + 14.36}]
-    for {set k 0} {$k < 4} {incr k} {
-        set yk [expr {$band + 0.6 + $k * 1.5}]
-        place $cell_r $xr $yk 90
-        set ends($k) $yk
-        foreach xe [list [expr {$xr - 14.03}] [expr {$xr + 14.03}]] {
-            rect m2 [expr {$xe - 0.2}] [expr {$yk - 0.2}] [expr {$xe + 0.2}] [expr {$yk + 0.2}]
-        }
+    # level shift resistor, one straight device
+    # Drawn in segments, it leaves a net between every two of them in the extraction, and ngspice
+    # then found no operating point for the channel (two segments still failed at tt). Drive takes
+    # the outer end, so that the long track falls on the node that the loop capacitor loads.
+    set xr [expr {0.8 + $resistor_length / 2.0 + 0.61}]
+    set yr [expr {$band + 0.6}]
+    place $cell_r $xr $yr 90
+    set left [expr {$xr - $resistor_length / 2.0 - 0.28}]
+    set right [expr {$xr + $resistor_length / 2.0 + 0.28}]
+    foreach {xe net} [list $left drive $right gate] {
+        rect m2 [expr {$xe - 0.2}] [expr {$yr - 0.2}] [expr {$xe + 0.2}] [expr {$yr + 0.2}]
+        vias 2 4 $xe $yr
+        vwire m4 $xe $yr $track($net)
+        via 3 $xe $track($net)
+        lappend reach($net) $xe
     }
-    set right [expr {$xr + 14.03}]
-    set left [expr {$xr - 14.03}]
-    vwire m1 $right $ends(0) $ends(1)
-    vwire m1 $left $ends(1) $ends(2)
-    vwire m1 $right $ends(2) $ends(3)
 
-    # resistor ends up to the gate and drive tracks on metal4
-    set riser_gate [expr {$left - 0.1}]
-    vias 2 4 $left $ends(0)
-    vwire m4 $left $ends(0) $track(gate)
-    via 3 $left $track(gate)
-    lappend reach(gate) $left
-    set riser_drive [expr {$left + 1.0}]
-    hwire m2 $ends(3) $left $riser_drive
-    vias 2 4 $riser_drive $ends(3)
-    vwire m4 $riser_drive $ends(3) $track(drive)
-    via 3 $riser_drive $track(drive)
-    lappend reach(drive) $riser_drive
-
-    # a_v loop capacitor over the band, bottom plate to vss and top plate to drive
-    set xm [expr {$xr + 14.36 + 0.5 + 2.6}]
+    # a_v loop capacitor over the resistor, bottom plate to vss and top plate to drive
+    set xm [expr {$x5 + 27.08}]
     set ym [expr {$band + 0.6 + 2.25}]
     place $cell_c $xm $ym
     set xv [expr {$xm - 3.0}]
@@ -349,8 +350,10 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
         }
         hwire m3 $track($net) [tcl::mathfunc::min {*}$xs_net] [tcl::mathfunc::max {*}$xs_net]
     }
+    # rails over the row only
+    # Beside vdd, vtune picks up about 0.17 fF for every micron of rail.
     foreach {net y} [list vss $rail_vss vdd $rail_vdd vtune $rail_vtune] {
-        hwire m3 $y 0.3 $width 0.5
+        hwire m3 $y [expr {$shift + 0.3}] $width 0.5
     }
 
     set ports($name) [dict create width $width height $height vss $rail_vss vdd $rail_vdd \
@@ -575,6 +578,7 @@ proc summer_cell {name} {
     }
     set wm [expr {$k * 2.0 + 1.0}]
     set width [expr {2 * $wg + $wm}]
+    set axis [expr {$width / 2.0}]
 
     place gm_sum 0 0
     place gm_sum $width 0 h
@@ -595,7 +599,7 @@ proc summer_cell {name} {
     }
 
     # bias filter resistors, four segments each
-    set xr [expr {0.8 + 13.24}]
+    set xr [expr {$axis - 47.37}]
     foreach {resistor from to base} [list rp vp vpq [expr {$pb + 0.6}] rn vn vnq [expr {$pb + 7.1}]] {
         for {set k 0} {$k < 4} {incr k} {
             set yk [expr {$base + $k * 1.5}]
@@ -619,7 +623,7 @@ proc summer_cell {name} {
     }
 
     # vp filter capacitor to vdd
-    set xcp [expr {29.0 + 18.85}]
+    set xcp [expr {$axis - 13.56}]
     set ycp [expr {$pb + 18.85}]
     place $cell_cp $xcp $ycp
     rect m5 [expr {$line(vdd) - 0.19}] [expr {$pb - 0.55}] [expr {$line(vdd) + 0.19}] $pb
@@ -633,7 +637,7 @@ proc summer_cell {name} {
     lappend low(vpq) [expr {$pb - 2.05}]
 
     # vn filter capacitor to vss
-    set xcn [expr {67.3 + 13.6}]
+    set xcn [expr {$axis + 19.49}]
     place $cell_cn $xcn [expr {$pb + 13.6}]
     set xs [expr {$xcn - 12.6}]
     rect m5 [expr {$xs - 0.19}] [expr {$pb - 0.55}] [expr {$xs + 0.19}] $pb
