@@ -1,16 +1,16 @@
 # Core layout first cut
 
-The core (both biq2, their four banks, the summer and the replica summer) is drawn by layout/core.tcl from the kit's Magic generators, and `make layout` writes build/layout/core.gds. The bank units of all four banks sit in one array of ten columns by 26 rows, in the column order A B C D D C B A between dummy columns, with a row of dummies above and below. A and C are the p side's first and second integrator, B and D the n side's. Each bank has 16 fixed units in the lowest 8 rows of its two columns, then its switched units. A grounded TopMetal1 shield runs between every pair of columns. Each side's four transconductors are stacked beside the array, the n side a mirror image of the p side, and reach it through a channel of vertical Metal4 lines. Their triode input fingers, which set g_m, are drawn apart from them in one input block on the axis above the array, where the two sides' fingers of every device are interdigitated about a common centroid. The summer is placed above the array with its two inputs on either side of the axis, and the replica summer below it, upside down. The tone coupling network is no longer part of the core but a cell of its own, tone_in, so that the core's tone port is the coupled tone.
+The core (both biq2, their four banks, the summer and the replica summer) is drawn by layout/core.tcl from the kit's Magic generators, and `make layout` writes build/layout/core.gds. The bank units of all four banks sit in one array of ten columns by 26 rows, in the column order A B C D D C B A between dummy columns, with a row of dummies above and below. A and C are the p side's first and second integrator, B and D the n side's. Each bank has 16 fixed units in the lowest 8 rows of its two columns, then its switched units. A grounded TopMetal1 shield runs between every pair of columns. Each side's four transconductors are stacked beside the array, the n side a mirror image of the p side, and reach it through a channel of vertical Metal4 lines. Every transconductor cell is about 113 um wide and draws its level shift resistor as one straight rhigh device of 110 um along its bottom edge, with the A_V loop capacitor over it. Its devices sit at the inner edge, where its ports leave, so that a cell's ports keep the tracks they had in a narrower cell. The drive node takes the resistor's outer end, so that its track, and not the gate's, runs the length of the cell. Their triode input fingers, which set g_m, are drawn apart from them in one input block on the axis above the array, where the two sides' fingers of every device are interdigitated about a common centroid. The summer is placed above the array with its two inputs on either side of the axis, and the replica summer below it, upside down. Its bias filter resistors and capacitors are placed about its own axis. The tone coupling network is no longer part of the core but a cell of its own, tone_in, so that the core's tone port is the coupled tone.
 
 signoff/core.toml judges the drawn core. Its row holds the biq2 phase from the coupled tone at code 14 with the half unit, on the extracted core. signoff/vilcor.toml simulates the extracted core in every bench of the channel, with the schematics of the other blocks.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| biq2 phase, extracted (deg) | -92.5 | -104.2 | -107.0 | -76.8 | -77.8 |
+| biq2 phase, extracted (deg) | -92.8 | -104.6 | -107.2 | -77.0 | -78.0 |
 | biq2 phase, schematic (deg) | -68.6 | -80.5 | -83.0 | -55.4 | -55.9 |
-| tone transfer, difference of the sides, extracted (%) | 0.15 | 0.19 | 0.21 | 0.09 | 0.10 |
+| tone transfer, difference of the sides, extracted (%) | 0.15 | 0.20 | 0.21 | 0.09 | 0.10 |
 
-The extracted figures come from `signoff run signoff/core.toml`, which passes, the schematic ones from `signoff sim signoff/core.toml core --schematic`. The extracted core has no DRC violation, matches its schematic (168 devices, 26 ports) and covers 108959 um². Its wiring carries 2632 fF in all. The same run on the layout with the triode inputs beside their cascodes gave -94.3 degrees and 0.47 % at tt, 94223 um² and 2507 fF.
+The extracted figures come from `signoff run signoff/core.toml` on the layout with straight level shift resistors, which passes, the schematic ones from `signoff sim signoff/core.toml core --schematic`. The extracted core has no DRC violation, matches its schematic (168 devices, 26 ports) and covers 151959 um². Its wiring carries 2667 fF in all. With the level shift resistors in four segments the same run gave -92.5 degrees and 0.15 % at tt, 108959 um² and 2632 fF. The same run on the layout with the triode inputs beside their cascodes gave -94.3 degrees and 0.47 % at tt, 94223 um² and 2507 fF.
 
 ## Input block
 
@@ -45,8 +45,9 @@ The count is the net's capacitance in `signoff extract signoff/core.toml core`, 
 | 15 fixed units on a, 16 on out | 105.4 | 99.2 | 10.1 | 9.5 |
 | 16 fixed units, final tracks | 106.3 | 99.4 | 10.2 | 9.6 |
 | 16 fixed units, input block | 105.9 | 98.0 | 10.2 | 9.4 |
+| 16 fixed units, straight level shift resistors | 106.1 | 98.1 | 10.2 | 9.4 |
 
-Both counts round to 10, with the input block too, so biq2's banks keep 16 fixed units. The input block takes the a and out gate connections out of the transconductor cells and the side channels and gives each net two Metal2 lines over the block instead, which leaves each total within 2 fF of the layout before. outp carries 97.6 fF and outn 98.4 fF, and a 105.8 and 106.1 fF. The schematic, with no wiring, now reads about 20 degrees nearer zero than the extracted core, so the core row's limit of -135 to -45 degrees is meant for the extracted core, where it still leaves the detector its margin. The schematic alone comes within 10 degrees of the limit at ff_cold. A schematic run of the channel (`--schematic`) no longer stands for the product, because biq2's banks there have a quarter less capacitance near the middle code and the search ends on a higher one.
+Both counts round to 10, with the input block too, so biq2's banks keep 16 fixed units. The input block takes the a and out gate connections out of the transconductor cells and the side channels and gives each net two Metal2 lines over the block instead, which leaves each total within 2 fF of the layout before. With straight level shift resistors outp carries 97.7 fF and outn 98.6 fF, and a 106.0 and 106.2 fF, about 0.15 fF more than before, where the gate risers at the resistors' inner ends cross the out tracks. The schematic, with no wiring, now reads about 20 degrees nearer zero than the extracted core, so the core row's limit of -135 to -45 degrees is meant for the extracted core, where it still leaves the detector its margin. The schematic alone comes within 10 degrees of the limit at ff_cold. A schematic run of the channel (`--schematic`) no longer stands for the product, because biq2's banks there have a quarter less capacitance near the middle code and the search ends on a higher one.
 
 ### Off plates
 
@@ -104,7 +105,18 @@ Magic ends with status 0 after a Tcl error in its script, so `make layout` succe
 
 ### Operating point of the extracted core
 
-ngspice finds no operating point for the extracted core by Newton, gmin stepping or source stepping, while the schematic converges. The extracted netlist holds each rhigh segment's body as a net with capacitors only (64 such nets), and the bias loops are slow. benches/core.sp and benches/tone.sp set 1 Tohm from every node to ground and run ngspice's transient fallback, which ramps the supplies over 20 us in 10 ns steps and runs to 100 us, long enough for the bias filters to settle. Coarser steps, no ramp, or a nodeset near the schematic's levels each left the extracted core at NaN at one corner or another. With ngspice's default fallback the tone bench stopped before the bias had settled, and read 0.41 mV of differential tone at tt instead of 0.080 mV. A second operating point started from the first one's solution did not converge.
+The level shift resistor of every transconductor (xr_shift in cells/gm.spice, rhigh of 0.5 by 110 um, 300 kohm) was first drawn as four segments of 27.5 um in series, and the extracted netlist held the three nets between them with wiring capacitors only. With that core ngspice found no operating point for the channel by Newton, gmin stepping or source stepping, and fell back on a slow transient operating point, which failed on the second analysis of a deck with several. On copies of the extracted netlist in the servo_loop deck at ff_cold, the channel converged by dynamic gmin stepping in about 8 s once the four segments of every transconductor were replaced by one device of 110 um or by two of 55 um, and still failed with three of 36.7 um. Merging only the summer's bias filter resistors (four segments of 25.25 um) did not help.
+
+A layout with two segments of 55 um converged at ff_cold (94.4 degrees of servo margin) and failed at tt, where the transient operating point stopped with a timestep too small (`signoff sim signoff/vilcor.toml servo_loop --corner ff_cold,tt`, extracted). On copies of that netlist with the two segments merged into one device, the operating point alone converged by dynamic gmin stepping at tt, ss_cold, ss_hot and ff_hot in 8 to 13 s. At ss_cold the two segments had converged as well, in 22 s. Every transconductor therefore draws the resistor as one straight device, which leaves no net inside it.
+
+| Extracted core with straight level shift resistors | tt | ff_cold |
+|---|---|---|
+| servo_loop operating point, every analysis | dynamic gmin stepping | dynamic gmin stepping |
+| servo_loop phase margin (deg) | 104.8 | 94.3 |
+
+These come from `signoff sim signoff/vilcor.toml servo_loop --corner ff_cold,tt`, in which neither run started a transient operating point. In `signoff run signoff/core.toml` the core bench now converges by dynamic gmin stepping at all five corners, where ss_cold still needed the transient fallback with two segments of 55 um.
+
+benches/core.sp and benches/tone.sp were written for the segmented resistors and still set 1 Tohm from every node to ground and run ngspice's transient fallback, which ramps the supplies over 20 us in 10 ns steps and runs to 100 us, long enough for the bias filters to settle. Coarser steps, no ramp, or a nodeset near the schematic's levels each left the segmented core at NaN at one corner or another. With ngspice's default fallback the tone bench stopped before the bias had settled, and read 0.41 mV of differential tone at tt instead of 0.080 mV. A second operating point started from the first one's solution did not converge. The tone bench has not yet run with straight resistors.
 
 ## Checks of Magic's own rules
 
@@ -112,4 +124,4 @@ Magic's DRC for the kit also reports Via4 within 0.81 um of a MIM (MIM.i) at the
 
 ## Not yet done
 
-The benches of signoff/vilcor.toml have not run on the core with the input block. The block makes the core about 15 % larger, and the space beside it, above the transconductor stacks, is unused. The ports are labelled on inner wires rather than brought to the cell's edge. The off plates' wiring is not yet reduced. The channel bench has run on the extracted core at tt, ss_hot and ff_cold and the tone bench at tt only; ss_cold, ff_hot, the residue bench's mismatch run, and the enc, servo_loop and startup benches have not yet run with the extracted core.
+The benches of signoff/vilcor.toml other than servo_loop have not run on the core with the input block. The block makes the core about 15 % larger, and the straight level shift resistors add another 39 %, since the outer part of every transconductor cell holds only its resistor. The space above and below the transconductor stacks is unused. The ports are labelled on inner wires rather than brought to the cell's edge. The off plates' wiring is not yet reduced. The channel bench has run on the extracted core at tt, ss_hot and ff_cold and the tone bench at tt only; ss_cold, ff_hot, the residue bench's mismatch run, and the enc and startup benches have not yet run with the extracted core, and servo_loop only at tt and ff_cold.
