@@ -6,9 +6,8 @@ Vilcor core alone: biq2 phase and tone levels at the tone frequency, code 14 wit
 .include $ROOT/cells/buffer.spice
 .include $ROOT/cells/phase_det.spice
 .include $ROOT/cells/limiter.spice
-* floating bank plates stall the operating point; 1 Tohm to ground settles it. The extracted
-* netlist also holds each resistor body as a net of capacitors only, and converges with gmin at 10 pS.
-.option rshunt=1e12 gmin=1e-11
+* floating bank plates stall the operating point; 1 Tohm to ground settles it
+.option rshunt=1e12
 
 vsup supply 0 {vdd}
 rsup supply vdd 0.5
@@ -44,10 +43,8 @@ cdetp detp 0 20f
 cdetn detn 0 20f
 
 .control
-* no op of its own: a second operating point from the first one's solution does not converge.
-* The transient fallback ramps the supplies over 20 us in 10 ns steps and runs to 100 us, long
-* enough for the bias filters to settle. Coarser steps, no ramp or a nodeset near the schematic's
-* levels each left the extracted core at NaN at some corner.
+* Should Newton fail, this transient fallback ramps the supplies over 20 us in 10 ns steps and
+* runs to 100 us, long enough for the bias filters to settle.
 optran 1 1 1 10n 100u 20u
 ac lin 1 2.72meg 2.72meg
 * biq2's own phase from its tone input; quadrature at the calibrated code

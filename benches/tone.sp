@@ -37,9 +37,9 @@ coutn outn 0 1p
 cdecision decision 0 10f
 
 .control
-* The extracted core finds no operating point by Newton, and ngspice's default transient fallback
-* stops before the bias filters settle, which left 0.41 mV of differential tone at tt. The fallback
-* here ramps the supplies over 20 us in 10 ns steps and runs to 100 us.
+* Should Newton fail, ngspice's default transient fallback stops before the bias filters settle
+* (0.41 mV of differential tone at tt with the first drawn core). This one ramps the supplies over
+* 20 us in 10 ns steps and runs to 100 us.
 optran 1 1 1 10n 100u 20u
 op
 let shaper_rest_mv = 1000*(v(xdut.shp) - v(xdut.vcm))
