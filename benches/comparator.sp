@@ -4,9 +4,9 @@ Comparator: decisions at +1 mV and -1 mV, and the delay from strobe to out
 
 * supplies
 vsupply supply 0 {vdd}
-rsupply supply vdd 1
+rsupply supply vdd 0.5
 vlogic logic 0 {vddd}
-rlogic logic vddd 1
+rlogic logic vddd 0.5
 
 * the bias cell's ib_cmp line
 xbias vcm vbank vp vn vtune vdd vdd vdd vdd ib vdd 0 bias
@@ -23,7 +23,8 @@ xcng inn 0 cap_cmim w=7u l=7u
 * strobe from a level shifter, 1 us high every 3 us
 * The first strobe only clears the latch state left by the operating point, and the input
 * then has 2.3 us, nearly three filter time constants, to settle before the -1 mV strobe.
-vstrobe strobe_logic 0 pulse(0 {vddd} 1u 2n 2n {period} {3*period})
+vstrobe strobe_source 0 pulse(0 {vddd} 1u 2n 2n {period} {3*period})
+rstrobe strobe_source strobe_logic 50
 xup strobe_logic strobe strobe_n vddd vdd 0 level_up
 xstrobe_load strobe_n 0 cap_cmim w=7u l=7u
 

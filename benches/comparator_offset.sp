@@ -2,9 +2,11 @@ Comparator offset: a slow differential ramp up and down through the detector's f
 .option method=gear reltol=1e-4
 .param span=4m ramp=80u
 
-* supplies, ideal since no current is taken from them
-vsupply vdd 0 {vdd}
-vlogic vddd 0 {vddd}
+* supplies
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vlogic logic 0 {vddd}
+rlogic logic vddd 0.5
 
 * the bias cell's ib_cmp line
 xbias vcm vbank vp vn vtune vdd vdd vdd vdd ib vdd 0 bias
@@ -20,7 +22,8 @@ xcpg inp 0 cap_cmim w=7u l=7u
 xcng inn 0 cap_cmim w=7u l=7u
 
 * strobe at 1 MHz from a level shifter, half the period high
-vstrobe strobe_logic 0 pulse(0 {vddd} 1u 2n 2n 498n 1u)
+vstrobe strobe_source 0 pulse(0 {vddd} 1u 2n 2n 498n 1u)
+rstrobe strobe_source strobe_logic 50
 xup strobe_logic strobe strobe_n vddd vdd 0 level_up
 xstrobe_load strobe_n 0 cap_cmim w=7u l=7u
 
@@ -28,9 +31,10 @@ xdut inp inn strobe out ib vdd vddd 0 comparator
 xload out 0 cap_cmim w=5u l=5u  $ logic input and wire, about 40 fF
 
 .save v(out) v(inp) v(inn) v(plus)
-* With a step limit of 10 or 20 ns, ngspice stopped with a time step too small while the latch
-* regenerated at a flip, in 1 to 3 of 20 samples. 5 ns carried the failing samples through.
-.tran 1n {21u+2*ramp} 0 5n
+* Keep the step limit at 1 ns. With 5 ns and the supplies through 0.5 ohm, ngspice stopped with a
+* time step too small at vdd in 1 or 2 of 20 samples. Each stop came while the latch regenerated,
+* about 27 ns after a strobe and right after a 2.5 ns step.
+.tran 1n {21u+2*ramp} 0 1n
 
 * input at the first strobe that flips the decision, in each direction
 * The filter's lag and the ramp's step enter the two with opposite signs, so their mean is the offset.

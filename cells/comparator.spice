@@ -16,13 +16,16 @@ xc2 amp_p vss cap_cmim w=26u l=26u
 
 * strobe inverter
 xm2 strobe_n strobe vdd vdd sg13_hv_pmos w=4u l=0.4u  $ drives the tail switch within a nanosecond
-xm3 strobe_n strobe vss vss sg13_hv_nmos w=2u l=0.45u
+xm3 strobe_n strobe vss vss sg13_hv_nmos w=2u l=0.45u  $ half the pmos width for similar edges
 
 * pmos-input strongarm latch, evaluates while strobe is high
 * The tail is a 10 uA source, so the pair integrates near weak inversion with a gain of about 10
 * before the latch regenerates. The switch sits above the source to keep the tail from precharging.
 xm4 feed strobe_n vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch, 13 mV drop at 10 uA
 xm26 tail ib feed vdd sg13_hv_pmos w=4u l=2u ng=2 m=4  $ copies the 10 uA line
+* Hold feed low in reset. Floating between two off devices, it left ngspice without an operating
+* point in a quarter of the chain bench's mismatch samples.
+xm27 feed strobe_n vss vss sg13_hv_nmos w=1u l=0.45u  $ small, it only holds the node in reset
 xm5 left amp_n tail tail sg13_hv_pmos w=48u l=1.5u ng=8  $ 72 um2, its 1.3 mV offset divides by the preamplifier's gain
 xm6 right amp_p tail tail sg13_hv_pmos w=48u l=1.5u ng=8
 xm7 decide_p decide_n left vdd sg13_hv_pmos w=4u l=0.4u  $ minimum area for fast regeneration
@@ -31,7 +34,7 @@ xm9 decide_p decide_n vss vss sg13_hv_nmos w=2u l=0.45u  $ minimum area for fast
 xm10 decide_n decide_p vss vss sg13_hv_nmos w=2u l=0.45u
 xm11 decide_p strobe_n vss vss sg13_hv_nmos w=1u l=0.45u  $ reset, the node has a microsecond to clear
 xm12 decide_n strobe_n vss vss sg13_hv_nmos w=1u l=0.45u
-xm13 left strobe_n vss vss sg13_hv_nmos w=1u l=0.45u
+xm13 left strobe_n vss vss sg13_hv_nmos w=1u l=0.45u  $ reset, as for the decision nodes
 xm14 right strobe_n vss vss sg13_hv_nmos w=1u l=0.45u
 
 * nor latch holds the decision while the strongarm resets
