@@ -30,3 +30,34 @@ within the 0.5 degree random share of the peaking-time budget.
 The comparator then decides wrongly in 4 of 20 samples at 0.5 degree from quadrature: it
 decides high with +2.43 mV at its input in sample 12 and low with -2.68 mV in sample 20, so its
 own offset reaches about 2.5 mV, against about 3.4 mV for detector and comparator together.
+
+## Comparator
+
+The comparator now has a preamplifier ahead of its latch (doc/notes/comparator-offset.md). In
+its first version, `signoff sim signoff/vilcor.toml chain --corner tt -j 3` (20 samples,
+schematic) found no operating point in 5 of 20 samples (7, 8, 12, 16 and 20). ngspice then fell
+back on a transient start-up, which left the summer output near 3.06 V and the replica's between
+2.53 and 2.65 V, against about 2.09 V for both in a sample that converged. The limiters barely
+switched and the detector read between -551 and +598 mV at both phases, so samples 7, 12, 16 and
+20 decided wrongly and sample 8 gave no value.
+
+The node between the latch's strobe switch and its tail source floated between two off devices.
+Copies of sample 7's deck converged by gmin stepping with the old latch-only comparator, and also
+with either the preamplifier or that node taken out. A small NMOS now holds the node low while the
+strobe is low, and the operating point then converged in copies of all five samples.
+
+With that change the same command (20 samples, schematic) finds the operating point in every
+sample, and the comparator decides rightly at both phases in 20 of 20, so the row chain_decision
+is met.
+
+| Figure (tt, 20 samples, schematic) | Value |
+|---|---|
+| chain.bracket | 1 in every sample |
+| detector phase error, chain_offset_abs_deg | 0.015 to 0.429 degree (sample 12) |
+| detector slope | 6.26 to 6.85 mV per degree |
+| smallest comparator input at a decision | 0.39 mV (sample 12, 90.5 degrees) |
+
+The comparator comes last in the deck, so its devices do not move the mismatch draws of the
+summers and the detector. With the old comparator, the copy of sample 7 gives the same summer
+outputs at the operating point to five digits. The comparator's own draws differ from those of the
+same sample number on its offset bench.
