@@ -2,7 +2,7 @@ CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_bcs,ff_wcs
 CROSSING_BENCHES := csa_loop gm_loop servo_loop buffer startup tone chain level_up
 MISMATCH_SAMPLES ?= 2
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch comparator
 
 # block benches at the crossings of the supply, temperature and passive ranges; outside CI
 crossings: logic
@@ -18,3 +18,9 @@ mismatch: logic
 	$(SIGNOFF) sim sweeps/mismatch.toml recal --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out $(BUILD)/recal > $(BUILD)/recal.log 2>&1 || true
 	tclsh scripts/crossings.tcl $(BUILD)/recal $(BUILD)/recal.log recal > $(BUILD)/recal.md
 	cp $(BUILD)/recal.md doc/recal.md
+
+# comparator offset over 20 samples and its kick at every corner; outside CI, about 80 core-minutes
+comparator: logic
+	$(SIGNOFF) sim sweeps/mismatch.toml comparator_offset -j $(JOBS) --out $(BUILD)/comparator > $(BUILD)/comparator.log 2>&1 || true
+	tclsh scripts/crossings.tcl $(BUILD)/comparator $(BUILD)/comparator.log comparator > $(BUILD)/comparator.md
+	cp $(BUILD)/comparator.md doc/comparator.md

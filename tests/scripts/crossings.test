@@ -58,6 +58,10 @@ test crossings-mismatch-heading {the mismatch report names its make target} -bod
     regexp {make mismatch} [crossings::report $folder $quiet mismatch]
 } -result 1
 
+test crossings-comparator-heading {the comparator report names its make target} -body {
+    regexp {make comparator} [crossings::report $folder $quiet comparator]
+} -result 1
+
 test crossings-hung-run {a run that did not finish is listed} -body {
     table {"| pm | at least 60 |  | deg |  |  |  | not measured |"}
     set text [crossings::report $folder $hung]

@@ -68,7 +68,10 @@ The row comparator_offset holds |offset_mv| at or below 2.4 mV in each of 20 sam
 peaking-time budget gives the detector and comparator offsets together 0.6 % at 3 sigma, about
 0.5 degree or 3.4 mV at the comparator input. Split equally in quadrature, the comparator's share
 is 2.4 mV at 3 sigma. The row comparator_kick holds kick_mv at or below 0.1 mV at every corner.
-Both rows are in signoff/vilcor.toml.
+The figures above were taken while both rows were in signoff/vilcor.toml. Twenty samples of this
+bench take about 80 core-minutes, so both rows now live in sweeps/mismatch.toml and run with
+`make comparator`, outside CI. In CI the chain bench's row chain_decision judges the comparator's
+offset under mismatch together with the summers and the detector.
 
 The supplies reach the bench through 0.5 ohm and the strobe through 50 ohm. With a 5 ns step
 limit, ngspice stopped with a time step too small at vdd in sample 12 of the first version, and
