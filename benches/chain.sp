@@ -16,9 +16,9 @@ Calibration chain under mismatch: summer, replica, detector and comparator, phas
 
 * supplies
 vsupply supply 0 {vdd}
-rsupply supply vdd 1
+rsupply supply vdd 0.5
 vlogic logic 0 {vddd}
-rlogic logic vddd 1
+rlogic logic vddd 0.5
 
 xbias vcm vbank vp vn vtune vdd vdd vdd ib_det ib_cmp vdd 0 bias
 
@@ -52,9 +52,10 @@ xdet sum rep detp detn ib_det vdd 0 phase_det
 * comparator strobed through a level shifter, as cal_fsm strobes it
 * The first strobe clears the latch state left by the operating point, the others decide at
 * the end of each phase.
-vstrobe strobe_logic 0 pwl(0 0 1u 0 1.002u {vddd} 2u {vddd} 2.002u 0
+vstrobe strobe_source 0 pwl(0 0 1u 0 1.002u {vddd} 2u {vddd} 2.002u 0
 + {tswitch-1u} 0 {tswitch-1u+2n} {vddd} {tswitch-2n} {vddd} {tswitch} 0
 + {stop-1u} 0 {stop-1u+2n} {vddd})
+rstrobe strobe_source strobe_logic 50
 xup strobe_logic strobe strobe_n vddd vdd 0 level_up
 xcmp detn detp strobe decision ib_cmp vdd vddd 0 comparator
 xload decision 0 cap_cmim w=5u l=5u  $ logic input and wire, about 40 fF

@@ -88,6 +88,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make test` | builds the logic, runs the tcltest and Icarus tests and `signoff run` on every configuration (this is what .ci/run calls) |
 | `make crossings` | runs the block benches at the crossings of the supply, temperature and passive ranges, outside CI, and writes doc/crossings.md |
 | `make mismatch` | runs the whole channel on a few fixed-seed mismatch samples, outside CI, and writes doc/mismatch.md and doc/recal.md |
+| `make comparator` | runs the comparator's offset over 20 fixed-seed samples and its kick at every corner, outside CI, and writes doc/comparator.md |
 
 ## Files
 
