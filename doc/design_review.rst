@@ -42,7 +42,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        fixed units of 10.4 fF and a 5-bit switched part of the same unit, tt at code 14
        (doc/notes/bank-range.md).
      - The channel bench prints the code (row code_range, 2 to 29): run at every corner, 5 at
-       ss_hot to 27 at ff_cold (schematic).
+       ss_hot to 27 at ff_cold (schematic). Final CI run on the extracted core: 3 at ss_hot to
+       23 at ff_cold, 11 at tt.
    * - R3
      - The loop tunes biq2 only. The csa rise, s2d and buffer poles and the injection edge add
        a lag of 10 ns or more that the loop never sees.
@@ -50,15 +51,17 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - The shaper and the tone are scaled so that the whole channel peaks at 250 ns at tt. The
        csa rise is held to 10 ns at ss_cold and the lag spread has its own budget line.
      - csa_loop prints rise_ns at all five corners (row csa_rise): run, 6.1 to 8.8 ns. Channel
-       bench tpeak at every corner: run, 248.1 to 258.3 ns after calibration (schematic).
+       bench tpeak at every corner: run, 248.1 to 258.3 ns after calibration (schematic), and
+       249.6 to 254.3 ns in the final CI run on the extracted core.
    * - R4
      - At 240 uA the shaper's 26 triode cells give 240 to 390 e- alone, and the total passes
        400 e- at tt.
      - A
      - s2d gain of 2 halves the shaper's share, most shaper current goes to the cr load and the
        biq1 input, and the shaper may take up to 400 uA.
-     - Bench enc at every corner: run, 755 to 1029 e- (859 e- at tt), of which about 820 e- at tt comes after the
-       csa. Open (doc/notes/enc-shaper-noise.md).
+     - Bench enc at every corner: run, 755 to 1029 e- (859 e- at tt) before ENC run 3, of
+       which about 820 e- at tt came after the csa. Final CI run on the extracted core: 668 to
+       938 e-, 780 e- at tt. Open after three recorded attempts (doc/notes/enc-shaper-noise.md).
    * - R5
      - Without common-mode feedback a cr node offset of about 8 mV reaches 60 mV at each biq2
        output, and a DC-coupled limiter stops toggling in 2 to 38 % of parts.
@@ -76,7 +79,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - The switched plates return to a decoupled reference of about 0.8 V.
      - Row off_switch, channel bench at every corner: the lowest plate of an off unit in the
        biq1 banks over the pulses up to 50 fC stays at 0.30 V or more (0.296 V at ff_hot), so
-       every off switch keeps a negative gate-source voltage (signoff sim, schematic). The core's
+       every off switch keeps a negative gate-source voltage (signoff sim, schematic); 0.36 V at
+       ff_hot in the final CI run with the extracted core. The core's
        banks are not probed, since their nets move once the core is extracted.
    * - R7
      - With no tone every decision is the same, so the search ends at 0 or 31 with done high and
@@ -120,7 +124,9 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - Tone input g_m0/4, A_V devices hold V_DS to 0.7 %, buffer CMRR 50 dB, a residue budget.
      - Bench residue on 20 mismatch samples, a transient through reset release: run at tt, worst
-       1.37 mV (schematic, no layout yet; doc/notes/residue-operating-point.md). Row buffer_cmrr, 20 samples: run at tt, worst 59.4 dB.
+       1.37 mV (schematic, no layout yet; doc/notes/residue-operating-point.md), and 1.45 mV in
+       the final CI run on the extracted core. Row buffer_cmrr, 20 samples: run at tt, worst
+       59.4 dB, and 60.5 dB in the final CI run.
    * - R12
      - The 5.4 MHz detector product left after the filter, sampled at random phase, is worth
        about 0.2 % of peaking time and had no budget line.
@@ -146,8 +152,9 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A least detector slope in mV per degree set from the 3 sigma offsets.
      - Bench phase_det prints slope_mv_deg: run at every corner, 5.71 mV per degree at ss_cold.
        Bench chain, summer to comparator with 20 fixed-seed samples at tt (``signoff sim``,
-       schematic): slope 6.5 to 7.1 mV per degree, detector error at most 0.41 degree, and
-       comparator offsets near 2.5 mV in 2 of 20 samples, about 0.37 degree (see C6).
+       schematic): slope 6.5 to 7.1 mV per degree and phase error at most 0.43 degree. The
+       preamplified comparator's own offset is 0.58 mV (1 sigma), about 0.09 degree, and it
+       decides rightly in 20 of 20 samples (see C6).
    * - S3
      - The start-up figure passes when the bias never starts, since its leakage current is
        already within 5 % of its own final value.
@@ -176,7 +183,9 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        section together.
      - A
      - A loop-gain bench of the servo with all its V_DS loads and a phase-margin row.
-     - Bench servo_loop at every corner (row servo_pm): run, 94 to 115 degrees.
+     - Bench servo_loop at every corner (row servo_pm): run, 94 to 115 degrees (schematic), and
+       94.3 to 114.3 degrees in the final CI run on the extracted core, whose operating point
+       converges since the level shift resistors are drawn straight (doc/notes/core-layout.md).
    * - C1
      - The csa's sink and load are mirrored 33:1 and 8:1 from unfiltered diodes, so their noise
        reaches the fold node multiplied: 963 uV from 300 kHz to 5 MHz at tt against 216 uV with
@@ -194,8 +203,9 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A quiet tone return of its own, vbank from a follower with 5 pF, decoupled vp, vn and
        vtune, the replica summer's second input on vcm, the csa's bias filtered in the csa.
      - Row tone_nominal (bench tone, .ac, no mismatch): run at every corner, 0.038 mV at tt and
-       0.026 to 0.066 mV over the corners.
-       Bench residue: run at tt, 20 samples, worst 1.37 mV.
+       0.026 to 0.066 mV over the corners; 0.060 to 0.166 mV in the final CI run on the
+       extracted core. Bench residue: run at tt, 20 samples, worst 1.37 mV (schematic) and
+       1.45 mV (final CI run, extracted core).
    * - C3
      - A_V drives the cascode gate directly and keeps 0.10 V from source to drain, so it sits in
        triode and V_DS spreads by 9 % between cells.
@@ -229,10 +239,15 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - The comparator's offset was estimated at 4 mV (1 sigma) from the latch pairs.
      - C
      - The limiter input pair is 16u/1.6u, since its offset stalled the detector in 2 of 20
-       samples (doc/notes/chain-mismatch.md). The comparator is not yet mended.
-     - Bench chain, 20 samples at tt (``signoff sim``, schematic): detector phase error at most
-       0.41 degree (row chain_offset, met). The comparator decides wrongly 0.5 degree from
-       quadrature in 4 of 20 samples, with offsets near 2.5 mV (row chain_decision, open).
+       samples (doc/notes/chain-mismatch.md). The comparator has a preamplifier ahead of its
+       latch, a 100u/2u PMOS pair with rppd loads and a gain of about 11, and the latch's tail
+       is a 10 uA source, so the latch integrates in moderate inversion
+       (doc/notes/comparator-offset.md). The preamplifier's 5 uA is the only static current added.
+     - Bench chain, 20 samples at tt (``signoff sim`` and the final CI run, schematic): phase
+       error at most 0.43 degree (row chain_offset, met), and the comparator decides rightly
+       0.5 degree on either side of quadrature in 20 of 20 samples (row chain_decision, met). Bench
+       comparator_offset, 20 samples at tt (``signoff sim``, schematic, now ``make comparator``):
+       0.58 mV (1 sigma), 1.30 mV at worst, and a kick of at most 0.016 mV at every corner.
    * - C7
      - The csa's feedback element compresses about 3 % from 20 to 50 fC at tt.
      - A
@@ -242,7 +257,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        a 50 fC step about 2 % faster than a 20 fC step over 200 ns.
      - Bench csa_loop (``signoff sim``, five corners, schematic): compression from 2 to 50 fC
        between -0.6 % and 0.5 %. Row inl, channel bench at the five corners with 0 fC in the
-       fit (``signoff sim``, schematic): 0.42 % at tt, at most 0.64 % at ff_hot.
+       fit (``signoff sim``, schematic): 0.42 % at tt, at most 0.64 % at ff_hot. Final CI run
+       on the extracted core: 0.44 % at tt, at most 0.67 % at ff_hot.
    * - C8
      - The bias reference is a PMOS diode into rppd, so every current follows the supply
        (8.77, 10.07 and 11.44 uA at 3.0, 3.3 and 3.6 V) and the reference settles only as the
@@ -257,7 +273,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        Row startup (``signoff sim``, five corners): 0.44 to 0.71 us. Channel bench (``signoff
        sim``, schematic), output baseline 5 us after a 100 mV supply step toward mid-range:
        5.2 mV at tt, 2.3 mV at ff_cold, 5.3 mV at ff_hot, -27 mV at ss_cold and -140 mV at
-       ss_hot. The step moves the csa input's level against the 5 pF detector, about 500 fC
+       ss_hot; 4.6, 2.0, 4.6, -24.7 and -124.4 mV in the final CI run on the extracted core. The step moves the csa input's level against the 5 pF detector, about 500 fC
        for 100 mV, which the csa recovers through its feedback resistance.
    * - C9
      - level_up draws 3.6 uA static at tt in both states.

@@ -24,52 +24,49 @@ channel peaks within 1 % of 250 ns there.
 
 ## Results
 
-Every figure below comes from the final `signoff run` of .ci/run on a clean clone, over the five
-corners of the limits file: signoff/vilcor.toml simulates the extracted core (biq2_p, biq2_n,
-their banks, the summer and the replica summer) with the schematics of the other blocks and
-their estimated wire loads, and signoff/core.toml judges the drawn core alone. The first eleven
-rows are the specification's, the rest the project's own. The ENC is an estimate from .noise.
-Rows marked as mismatch runs hold over 20 fixed-seed samples at tt.
+Every figure below comes from the final `signoff run` of .ci/run on a clean clone (24 minutes on
+8 cores), over the five corners of the limits file: signoff/vilcor.toml simulates the extracted
+core (biq2_p, biq2_n, their banks, the summer and the replica summer) with the schematics of the
+other blocks and their estimated wire loads, and signoff/core.toml judges the drawn core alone.
+The first eleven rows are the specification's, the rest the project's own. The ENC is an
+estimate from .noise. Rows marked as mismatch runs hold over 20 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| ENC, 5 pF and 1 nA | 400 e- max | 742 e- on the schematic (ngspice failed on the extracted core) | 934 e- at ss_cold (not met) | enc |
-| peaking time after calibration, extracted core | 237.5 to 262.5 ns | 243.9 ns | 243.9 ns at tt, 253.4 ns at ss_hot | channel |
+| ENC, 5 pF and 1 nA, extracted core | 400 e- max | 780 e- | 938 e- at ss_cold (not met) | enc |
+| peaking time after calibration, extracted core | 237.5 to 262.5 ns | 251.8 ns | 249.6 ns at ff_cold, 254.3 ns at ss_hot | channel |
 | calibration time after reset release | 50 us max | 42.5 us | 42.5 us at every corner | channel |
-| nonlinearity, 0 to 50 fC | 1 % max | 0.48 % | 0.67 % at ff_hot | channel |
-| tone residue, 50 mV tone, 20 mismatch samples, extracted core | 2 mV max | 0.98 mV | mismatch run at tt | residue |
-| power, both supplies | 6 mW max at tt | 3.69 mW | | channel |
-| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 19.97 mV/fC | 17.35 at ss_hot, 22.98 at ff_cold | channel |
+| nonlinearity, 0 to 50 fC | 1 % max | 0.44 % | 0.67 % at ff_hot | channel |
+| tone residue, 50 mV tone, 20 mismatch samples, extracted core | 2 mV max | 1.45 mV | mismatch run at tt | residue |
+| power, both supplies | 6 mW max at tt | 3.70 mW | | channel |
+| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 20.20 mV/fC | 17.38 at ss_hot, 23.26 at ff_cold | channel |
 | csa loop phase margin, 5 pF | 60 deg min | 71.3 deg | 70.4 deg at ss_cold | csa_loop |
 | A_V loop phase margin | 45 deg min | 61.7 deg | 54.3 deg at ss_cold | gm_loop |
 | bias start-up after the supply ramp | 10 us max | 0.45 us | 0.71 us at ss_hot | startup |
 | model peaking time against transistors | 3 % max | no model yet | | |
-| calibrated code (design review R2) | 2 to 29 | 9 | 3 at ss_hot, 21 at ff_cold | channel |
+| calibrated code (design review R2) | 2 to 29 | 11 | 3 at ss_hot, 23 at ff_cold | channel |
 | csa 10 to 90 % rise | 10 ns max | 7.43 ns | 8.21 ns at ss_hot | csa_loop |
-| nominal tone at the shaper outputs | 0.5 mV max | 0.068 mV | 0.098 mV at ff_cold | tone |
+| nominal tone at the shaper outputs, extracted core | 0.5 mV max | 0.097 mV | 0.166 mV at ff_cold | tone |
 | V_DS spread over one shaper side | 1 % max | 0.011 % | 0.060 % at ff_hot | gm_loop |
-| lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.49 V | 0.42 V at ff_cold | channel |
-| g_m servo loop phase margin | 45 deg min | no value | 111.7 deg at ss_hot, 114.3 deg at ff_hot; no operating point at tt, ss_cold and ff_cold (open) | servo_loop |
-| detector systematic offset | 0.7 deg max | 0.007 deg | 0.051 deg at ss_cold | phase_det |
+| lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.56 V | 0.36 V at ff_hot | channel |
+| g_m servo loop phase margin, extracted core | 45 deg min | 104.8 deg | 94.3 deg at ff_cold | servo_loop |
+| detector systematic offset | 0.7 deg max | 0.041 deg | 0.074 deg at ss_hot | phase_det |
+| calibration chain phase error, 20 mismatch samples | 0.5 deg max | 0.43 deg | mismatch run at tt | chain |
+| comparator decision 0.5 deg either side of quadrature, 20 mismatch samples | right in every sample | right in 20 of 20 | mismatch run at tt | chain |
 | buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 60.5 dB | mismatch run at tt | buffer |
 | buffer differential gain | 0.98 to 1.02 | 1.0014 | 1.0029 at ss_cold | buffer |
 | buffer phase margin, 1 pF | 60 deg min | 71.5 deg | 65.0 deg at ff_hot | buffer |
 | level shifter static current | 10000 pA max | 3.6 pA | 561 pA at ff_hot | level_up |
 
-The calibration chain's rows (20 mismatch samples) had not finished when this table was
-written; the run's own table (build/signoff/vilcor/spec/table.md) holds them. In the seven samples
-of the final run that had finished, the chain's phase error was at most 0.29 degree and the
-comparator decided rightly. On the schematic
-(``signoff sim``) it was at most 0.41 degree over 20 samples, and the comparator decided wrongly
-in 4 of 20 (open).
-
 The channel bench also prints, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the common-mode tone
-at the biq2 outputs after calibration (24.2, 24.4, 24.9, 22.7 and 23.2 mV), and the output
-baseline 5 us after a 100 mV supply step toward mid-range (4.3, -23.8, -124.5, 1.9 and 4.5 mV).
+at the biq2 outputs after calibration (24.0, 24.7, 25.5, 22.9 and 23.0 mV), and the output
+baseline 5 us after a 100 mV supply step toward mid-range (4.6, -24.7, -124.4, 2.0 and 4.6 mV).
 The drawn core alone (signoff/core.toml, extracted) keeps biq2 within 45 degrees of quadrature
-at code 14 (-108.5 degrees at ss_hot) and its two sides' tone transfers within 0.52 %; its planted
-layout fault (one side's bit-4 units on the bit-3 plate track) reads 20 to 26 % and is caught.
-The sweeps outside CI are recorded in doc/crossings.md, doc/mismatch.md and doc/recal.md.
+at code 14 (-107.2 degrees at ss_hot) and its two sides' tone transfers within 0.21 %; its planted
+layout fault (one side's bit-4 units on the bit-3 plate track) reads 19.9 to 25.8 % and is caught. The core
+covers 151959 um2. The sweeps outside CI are recorded in doc/crossings.md, doc/mismatch.md and
+doc/recal.md; the comparator's own offset over 20 samples (0.58 mV, 1 sigma, schematic) is in
+doc/notes/comparator-offset.md.
 
 Rows not met, and parts not built, are listed in signoff/pending with their best figure and
 reason. The figures are recorded in doc/design_review.rst beside the findings that they cover.

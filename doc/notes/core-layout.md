@@ -51,17 +51,17 @@ Both counts round to 10, with the input block too, so biq2's banks keep 16 fixed
 
 ### Off plates
 
-The allowance holds with every bit on. The plate of a switched-off bit floats, and its own wiring (48 to 58 fF for the plates of bits 1 to 4, of which 17 fF lies between the b4 and b3 plates) then sits in series with its units and adds to the node. At code 14 the b4 plate alone adds about 3 units to each node. The extracted biq2 at code 14 therefore still lags the schematic with 26 fixed units by 1.7 degrees at ss_cold to 9.3 degrees at ff_cold (6.4 at tt), and the calibration ends 3 to 4 codes lower than on the schematic. cr and biq1, which take the same code, are then set that many units faster than on the schematic.
+The allowance holds with every bit on. The plate of a switched-off bit floats, and its own wiring (48 to 58 fF for the plates of bits 1 to 4, of which 17 fF lies between the b4 and b3 plates) then sits in series with its units and adds to the node. At code 14 the b4 plate alone adds about 3 units to each node. The extracted biq2 at code 14 therefore lagged the schematic with 26 fixed units by 1.7 degrees at ss_cold to 9.3 degrees at ff_cold (6.4 at tt) before the input block, and the calibration ends 2 to 3 codes lower than on the schematic. cr and biq1, which take the same code, are then set that many units faster than on the schematic.
 
-| Channel, extracted core | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| code (schematic with 26 fixed units) | 10 (14) | 3 (6) | 21 (25) |
-| peaking time (ns) | 247.0 | 251.2 | 244.3 |
-| nonlinearity (%) | 0.47 | 0.53 | 0.56 |
-| gain (mV/fC) | 20.33 | 17.42 | 23.53 |
-| run time of the bench on one core (min) | 13.6 | 11.7 | 14.5 |
+| Channel, extracted core | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| code | 11 | 5 | 3 | 23 | 20 |
+| code, schematic with 26 fixed units | 14 | | 6 | 25 | |
+| peaking time (ns) | 251.8 | 251.0 | 254.3 | 249.6 | 252.6 |
+| nonlinearity (%) | 0.44 | 0.43 | 0.47 | 0.54 | 0.67 |
+| gain (mV/fC) | 20.20 | 18.51 | 17.38 | 23.26 | 21.38 |
 
-These come from `signoff sim signoff/vilcor.toml channel --corner CORNER -j 1` on the final array, with the triode inputs still beside their cascodes, and have not been taken again with the input block. The lag behind the 26-unit schematic above was measured on that layout as well. The bench now runs longer than the 10 minutes that the architecture allows it (9 minutes at tt on the schematic). A fixed part cannot follow a wiring that depends on the code. Less wiring on the plates (a wider channel pitch, plate lines kept clear of other plates) or banks of cr and biq1 drawn alike, with the same plate wiring, would close the gap.
+The extracted figures come from the final CI run (`signoff run signoff/vilcor.toml`) on the core with the input block and straight level shift resistors, where the channel bench took 8 to 15 minutes a corner (11.3 at tt) with the other benches sharing the eight cores. The schematic codes are from `signoff sim signoff/vilcor.toml channel --schematic` before the input block. The bench runs longer than the 10 minutes that the architecture allows it at three corners (9 minutes at tt on the schematic). A fixed part cannot follow a wiring that depends on the code. Less wiring on the plates (a wider channel pitch, plate lines kept clear of other plates) or banks of cr and biq1 drawn alike, with the same plate wiring, would close the gap.
 
 ## Failures met and their fixes
 
@@ -116,7 +116,7 @@ A layout with two segments of 55 um converged at ff_cold (94.4 degrees of servo 
 
 These come from `signoff sim signoff/vilcor.toml servo_loop --corner ff_cold,tt`, in which neither run started a transient operating point. In `signoff run signoff/core.toml` the core bench now converges by dynamic gmin stepping at all five corners, where ss_cold still needed the transient fallback with two segments of 55 um.
 
-benches/core.sp and benches/tone.sp were written for the segmented resistors and still set 1 Tohm from every node to ground and run ngspice's transient fallback, which ramps the supplies over 20 us in 10 ns steps and runs to 100 us, long enough for the bias filters to settle. Coarser steps, no ramp, or a nodeset near the schematic's levels each left the segmented core at NaN at one corner or another. With ngspice's default fallback the tone bench stopped before the bias had settled, and read 0.41 mV of differential tone at tt instead of 0.080 mV. A second operating point started from the first one's solution did not converge. The tone bench has not yet run with straight resistors.
+benches/core.sp and benches/tone.sp keep 1 Tohm from every node to ground and, should Newton fail, a transient fallback that ramps the supplies over 20 us in 10 ns steps and runs to 100 us, long enough for the bias filters to settle. With ngspice's default fallback the tone bench had stopped before the bias settled on the segmented core, and read 0.41 mV of differential tone at tt instead of 0.080 mV. In the final CI run neither bench needed the fallback at any corner, and the enc and servo_loop benches, which had given no value at three and two corners on the segmented core, ran at all five.
 
 ## Checks of Magic's own rules
 
@@ -124,4 +124,4 @@ Magic's DRC for the kit also reports Via4 within 0.81 um of a MIM (MIM.i) at the
 
 ## Not yet done
 
-The benches of signoff/vilcor.toml other than servo_loop have not run on the core with the input block. The block makes the core about 15 % larger, and the straight level shift resistors add another 39 %, since the outer part of every transconductor cell holds only its resistor. The space above and below the transconductor stacks is unused. The ports are labelled on inner wires rather than brought to the cell's edge. The off plates' wiring is not yet reduced. The channel bench has run on the extracted core at tt, ss_hot and ff_cold and the tone bench at tt only; ss_cold, ff_hot, the residue bench's mismatch run, and the enc and startup benches have not yet run with the extracted core, and servo_loop only at tt and ff_cold.
+The input block makes the core about 15 % larger, and the straight level shift resistors add another 39 % (151959 um2 in all), since the outer part of every transconductor cell holds only its resistor. The space above and below the transconductor stacks is unused. The ports are labelled on inner wires rather than brought to the cell's edge. The off plates' wiring is not yet reduced. Every bench of signoff/vilcor.toml has run on this core in the final CI run.
