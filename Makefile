@@ -3,9 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-include mk/logic.mk
-include mk/sweeps.mk
-include mk/layout.mk
+include $(sort $(wildcard mk/*.mk))
 
 .PHONY: all channel test test-scripts signoff pending
 
