@@ -31,21 +31,74 @@ module cal_fsm_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // filter and detector model
-  // The decision is taken on the strobe. A code that has not yet settled for 5.3 us gives
-  // the wrong answer, so a search that strobes too early fails.
+  // biq2 phase at the tone and the detector's two-pole filter
+  // The crossing is the code, in units, at which biq2 is in quadrature with the half unit off.
+  // The product ripple is drawn at a random phase on every strobe from a fixed seed, because the
+  // strobe is not synchronous with the tone.
+  localparam real FIXED_UNITS = 26.0;
+  localparam real Q = 0.735;
+  localparam real POLE = 800.0;
+  localparam real RIPPLE = 0.16;
+  localparam real PI = 3.141592653589793;
+
   real crossing = 13.3;
   int stuck = -1;
+  int ripple_seed = 12;
+  real phase_input = 0.0;
+  real first_pole = 0.0;
+  real detector = 0.0;
+  realtime updated = 0;
   realtime last_change = 0;
   logic model_decision = 1'b0;
 
-  always @(code or half) last_change = $realtime;
+  int early_strobes = 0;
+  int strobes_half_high = 0;
+  int strobes_hold_low = 0;
+  real smallest_margin = 180.0;
+
+  // degrees beyond quadrature, positive when the filter is too slow
+  function automatic real phase_error(input real units);
+    real ratio;
+    ratio = (FIXED_UNITS + units) / (FIXED_UNITS + crossing);
+    return $atan2(ratio / Q, 1.0 - ratio * ratio) * 180.0 / PI - 90.0;
+  endfunction
+
+  // exact response of two equal poles to the input held since the last update
+  task automatic advance;
+    real steps, decay, first_offset, second_offset;
+    steps = ($realtime - updated) / POLE;
+    decay = $exp(-steps);
+    first_offset = first_pole - phase_input;
+    second_offset = detector - phase_input;
+    first_pole = phase_input + first_offset * decay;
+    detector = phase_input + (second_offset + first_offset * steps) * decay;
+    updated = $realtime;
+  endtask
+
+  task automatic retune(input real target);
+    advance();
+    crossing = target;
+    phase_input = phase_error(code + 0.5 * half);
+  endtask
+
+  always @(code or half) begin
+    advance();
+    phase_input = phase_error(code + 0.5 * half);
+    last_change = $realtime;
+  end
 
   always @(posedge strobe) begin
+    real ripple, margin;
     strobes++;
+    if ($realtime - last_change < SETTLE) early_strobes++;
+    if (half) strobes_half_high++;
+    if (!hold) strobes_hold_low++;
+    advance();
+    ripple = RIPPLE * $sin(2.0 * PI * $dist_uniform(ripple_seed, 0, 999_999) / 1.0e6);
+    margin = (detector < 0.0 ? -detector : detector) - RIPPLE;
+    if (stuck < 0 && margin < smallest_margin) smallest_margin = margin;
     if (stuck >= 0) model_decision = stuck[0];
-    else if ($realtime - last_change < SETTLE) model_decision = ~((code + 0.5 * half) < crossing);
-    else model_decision = (code + 0.5 * half) < crossing;
+    else model_decision = detector + ripple < 0.0;
   end
 
   assign decision = model_decision;
@@ -77,11 +130,14 @@ module cal_fsm_tb;
   // one search started by cal_req, checked against the nearest code
   task automatic search(input real target);
     int expected;
-    int strobes_before;
+    int strobes_before, early_before, half_before, hold_before;
     bit hold_seen_low;
-    crossing = target;
+    retune(target);
     expected = $floor(target);
     strobes_before = strobes;
+    early_before = early_strobes;
+    half_before = strobes_half_high;
+    hold_before = strobes_hold_low;
     hold_seen_low = 1'b0;
     pulse_request();
     wait (!done);
@@ -95,26 +151,51 @@ module cal_fsm_tb;
     check((code + 0.5 - target) <= 0.5 && (target - code - 0.5) <= 0.5,
       $sformatf("crossing %0.2f is more than half a step from code %0d plus half", target, code));
     check(strobes - strobes_before == 5, $sformatf("%0d strobes in a search", strobes - strobes_before));
-    check(!hold_seen_low, "hold fell during the search");
+    check(early_strobes == early_before,
+      $sformatf("%0d strobes less than %0.1f us after a code change", early_strobes - early_before, SETTLE / 1000.0));
+    check(strobes_half_high == half_before, "half high at a trial strobe");
+    check(!hold_seen_low && strobes_hold_low == hold_before, "hold fell during the search");
     check(!hold, "hold still high after the search");
   endtask
 
   // one search with the decision stuck, which must restore the code
   task automatic stuck_search(input int level);
     logic [4:0] previous;
+    int strobes_before;
     previous = code;
+    strobes_before = strobes;
     stuck = level;
     pulse_request();
     wait (!done);
     wait (done);
     #(PERIOD / 4);
-    check(err && code == previous && half,
+    check(err && code == previous && half && !hold,
       $sformatf("decision stuck at %0d: err %b, code %0d, expected %0d", level, err, code, previous));
+    check(strobes - strobes_before == 5, $sformatf("%0d strobes in a stuck search", strobes - strobes_before));
     stuck = -1;
   endtask
 
-  realtime release_time;
-  realtime done_time;
+  // first search after a reset release, timed from the release
+  task automatic first_search(input real target, input int expected, input bit expect_err);
+    realtime release_time;
+    int strobes_before;
+    strobes_before = strobes;
+    retune(target);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    check(hold && !done, "hold high and done low at reset release");
+    wait (done);
+    check($realtime - release_time <= 50.0 * PERIOD,
+      $sformatf("done %0.2f us after reset release", ($realtime - release_time) / 1000.0));
+    check($realtime - release_time >= 41.9 * PERIOD && $realtime - release_time <= 43.0 * PERIOD,
+      $sformatf("done after %0.2f us, expected about 42 us", ($realtime - release_time) / 1000.0));
+    #(PERIOD / 4);
+    check(code == expected && half && err == expect_err && !hold,
+      $sformatf("first search at crossing %0.2f gives code %0d err %b, expected %0d err %b",
+        target, code, err, expected, expect_err));
+    check(strobes - strobes_before == 5, "five strobes in the first search");
+  endtask
+
   real offsets[6] = '{0.1, 0.5, 0.9, -0.1, -0.5, -0.9};
   int bases[3] = '{13, 6, 24};
 
@@ -124,34 +205,39 @@ module cal_fsm_tb;
     checking_unknowns = 1'b1;
     #10;
     check(^outputs !== 1'bx, "outputs known under reset before a clock edge");
-    check(code == 5'd13 && hold && !done && !err && !strobe, "reset values");
+    check(code == 5'd13 && half && hold && !done && !err && !strobe, "reset values");
 
     // first search after reset release
     #(PERIOD * 3.3);
-    crossing = 13.3;
-    rst_n = 1'b1;
-    release_time = $realtime;
-    check(hold, "hold high at reset release");
-    wait (done);
-    done_time = $realtime;
-    check(done_time - release_time >= 41.9 * PERIOD && done_time - release_time <= 43.0 * PERIOD,
-      $sformatf("done after %0.2f us", (done_time - release_time) / 1000.0));
-    #(PERIOD / 4);
-    check(code == 5'd13 && half && !err && !hold, "first search lands on code 13");
-    check(strobes == 5, "five strobes in the first search");
+    first_search(13.3, 13, 1'b0);
 
     // nearest code on both sides of several codes
     foreach (bases[b])
       foreach (offsets[o])
         search(bases[b] + offsets[o]);
 
-    // code held between searches
+    // repeated requests at one crossing, then a moved one
+    search(17.3);
+    search(17.3);
+    search(16.7);
+
+    // code held between searches, whatever the filter and the comparator do
     begin
       logic [4:0] kept;
+      int strobes_before;
+      bit moved;
       kept = code;
-      crossing = 3.5;
-      #(PERIOD * 20);
-      check(code == kept && done && strobes % 5 == 0, "code held with no request");
+      strobes_before = strobes;
+      moved = 1'b0;
+      retune(3.5);
+      repeat (10) begin
+        #(PERIOD * 2.3);
+        stuck = 1 - stuck[0];
+        model_decision = stuck[0];
+        if (code != kept || !half || !done || hold) moved = 1'b1;
+      end
+      stuck = -1;
+      check(!moved && strobes == strobes_before, "code held with no request");
     end
 
     // stuck decisions restore the code held before the search
@@ -160,16 +246,18 @@ module cal_fsm_tb;
     stuck_search(0);
     search(9.6);
     stuck_search(0);
+    stuck_search(1);
 
-    // stuck decision after reset restores code 13
+    // stuck decision after reset restores code 13, either way
     rst_n = 1'b0;
     #(PERIOD * 2.2);
     check(code == 5'd13 && hold && !done, "reset during idle");
     stuck = 1;
-    rst_n = 1'b1;
-    wait (done);
-    #(PERIOD / 4);
-    check(err && code == 5'd13 && half, "stuck high after reset restores code 13");
+    first_search(20.0, 13, 1'b1);
+    rst_n = 1'b0;
+    #(PERIOD * 2.7);
+    stuck = 0;
+    first_search(20.0, 13, 1'b1);
     stuck = -1;
 
     // manual code, no search, no strobe
@@ -202,7 +290,7 @@ module cal_fsm_tb;
     search(17.5);
 
     // manual during a search aborts it
-    crossing = 4.2;
+    retune(4.2);
     pulse_request();
     #(PERIOD * 10);
     code_in = 5'd11;
@@ -216,25 +304,21 @@ module cal_fsm_tb;
     #(PERIOD * 12.3);
     rst_n = 1'b0;
     #1;
-    check(code == 5'd13 && hold && !done && !strobe, "asynchronous reset during a search");
+    check(code == 5'd13 && half && hold && !done && !strobe, "asynchronous reset during a search");
     #(PERIOD * 3);
-    rst_n = 1'b1;
-    crossing = 21.5;
-    wait (done);
-    #(PERIOD / 4);
-    check(code == 5'd21 && !err, "search after reset in a search");
+    first_search(21.5, 21, 1'b0);
 
     check(unknown_outputs == 0, $sformatf("%0d unknown outputs", unknown_outputs));
-    $fdisplay(STDOUT, "unknown_outputs = %0d", unknown_outputs);
+    $fdisplay(STDOUT, "smallest decision margin over the ripple %0.3f deg", smallest_margin);
     $fdisplay(STDOUT, "%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(0);
     $finish(0);
   end
 
+  // no summary line on a time-out, so a hung search never reads as a result
   initial begin
     #(PERIOD * 3000);
-    $fdisplay(STDOUT, "FAIL: time-out");
-    $fdisplay(STDOUT, "%0d passed, %0d failed", passed, failed + 1);
+    $fdisplay(STDOUT, "FAIL: time-out at %0t", $realtime);
     $fatal(0);
   end
 
