@@ -89,6 +89,7 @@ ccode0 code0 0 10f
 
 .save v(outp) v(outn) v(xdut.xanalog.csa_out) v(done) v(err) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save i(vsup) i(vsupd) v(xdut.xanalog.shp) v(xdut.xanalog.shn)
+.save v(xdut.xanalog.detp) v(xdut.xanalog.detn) v(xdut.strobe)
 
 * switched plates of the biq1 banks, for the off switches' gate-source voltage
 .save v(xdut.xanalog.xbiq1p.xca.p4) v(xdut.xanalog.xbiq1p.xca.p3) v(xdut.xanalog.xbiq1p.xca.p2) v(xdut.xanalog.xbiq1p.xca.p1) v(xdut.xanalog.xbiq1p.xca.p0)
@@ -105,6 +106,8 @@ let vcsa = v(xdut.xanalog.csa_out)
 let isup = -i(vsup)
 let isupd = -i(vsupd)
 let vshaper = (v(xdut.xanalog.shp) + v(xdut.xanalog.shn))/2
+let vdetector = v(xdut.xanalog.detp) - v(xdut.xanalog.detn)
+let strobe = v(xdut.strobe)
 foreach side p n
   foreach bank a b
     foreach bit 4 3 2 1 0
@@ -112,6 +115,6 @@ foreach side p n
     end
   end
 end
-wrdata channel.dat vout vcsa done err code4 code3 code2 code1 code0 isup isupd vshaper plate_pa4 plate_pa3 plate_pa2 plate_pa1 plate_pa0 plate_pb4 plate_pb3 plate_pb2 plate_pb1 plate_pb0 plate_na4 plate_na3 plate_na2 plate_na1 plate_na0 plate_nb4 plate_nb3 plate_nb2 plate_nb1 plate_nb0
+wrdata channel.dat vout vcsa done err code4 code3 code2 code1 code0 isup isupd vshaper vdetector strobe plate_pa4 plate_pa3 plate_pa2 plate_pa1 plate_pa0 plate_pb4 plate_pb3 plate_pb2 plate_pb1 plate_pb0 plate_na4 plate_na3 plate_na2 plate_na1 plate_na0 plate_nb4 plate_nb3 plate_nb2 plate_nb1 plate_nb0
 .endc
 .end
