@@ -7,7 +7,7 @@ include $(sort $(wildcard mk/*.mk))
 
 .PHONY: all channel test test-scripts signoff pending
 
-all: logic layout
+all: logic layout model
 
 # the channel at the typical corner, with its figures
 channel: logic
@@ -23,7 +23,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: logic layout pending
+signoff: logic layout model pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \

@@ -30,9 +30,13 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - Every bank has a half unit that is off during the trials and on afterwards, so the result
        is the nearest code.
-     - Icarus bench of cal_fsm with the crossing at 0.1, 0.5 and 0.9 of a step in both
-       directions (``make logic-test``): run, 126 passed. Channel bench at ss_hot: run, code 5
-       and 258.3 ns (schematic).
+     - Icarus bench of cal_fsm around a model of biq2's phase against the code, the detector's
+       two-pole filter and its ripple, with the crossing at 0.1, 0.5 and 0.9 of a step in both
+       directions about codes 6, 13 and 24 (bench logic, row logic_bench): run, 208 checks
+       passed, none failed. At 0.1 of a step about codes 23 and 24 the settled error is within
+       0.014 degree of the 0.16 degree ripple, so the nearest code there holds for the fixed
+       seed's strobe phases only (open, doc/notes/logic-ripple-margin.md). Channel bench at
+       ss_hot: run, code 5 and 258.3 ns (schematic).
    * - R2
      - With mobility falling as T^-1.69 and a PTAT V_DS, ff_cold needs code 30.5 to 33.6, past
        the end of the bank.
@@ -87,7 +91,9 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        nothing else wrong.
      - B
      - A search that ends at code 0 or 31 sets err and restores the code held before it.
-     - Icarus bench with the decision stuck high and stuck low: not yet run. Bench recal, a
+     - Icarus bench with the decision stuck high and stuck low, after a search and after
+       reset (bench logic): run, err rises and the code held before the search is restored in
+       every case. Bench recal, a
        search on cal_req after the tone is cut, two mismatch samples at tt (``make mismatch``,
        doc/recal.md, schematic before the shaper-front change of ENC run 3): with no tone both
        samples set err and keep their code. With a 5 mV tone sample 1 sets err and keeps code
@@ -108,8 +114,11 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - B
      - The feedback element drains a 50 fC pulse to 1 % in 10 us, pulses are 10 us apart.
      - Channel bench prints the csa level before each pulse at ss_cold: run, 2.2570 to
-       2.2573 V from the 2 fC to the 50 fC pulse. Model run at 10 us and 60 us spacing: not yet
-       run (no model exists).
+       2.2573 V from the 2 fC to the 50 fC pulse. Model record ``make model-pileup``
+       (doc/model-pileup.md, model with the parameters of the tt bench): six 50 fC pulses at
+       10 us spacing leave 0.16 mV at the csa before the next pulse and move the sixth peak by
+       0.005 %, and nothing at 15 to 60 us. The model's feedback is linear, with the time
+       constant of a 20 fC pulse.
    * - R10
      - ngspice solves a fresh operating point for .noise, where d_cosim's outputs are zero, so the
        shaper would be judged at code 0.
@@ -132,8 +141,10 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        about 0.2 % of peaking time and had no budget line.
      - C
      - Its own line in the peaking-time budget.
-     - Logic-level model run of the search with the ripple: not yet run (no model exists).
-       Channel bench: run at every corner, within the tpeak row.
+     - Logic-level model run of the search with the ripple (bench logic): run, every search
+       ends on the nearest code, with the smallest margin over the ripple -0.014 degree at
+       the crossings near code 24 (see R1). Channel bench: run at every corner, within the
+       tpeak row.
    * - S1
      - A 50 fC pulse during a search leaves about 20 mV at the summer beside 40 mV of tone with
        4 % side mismatch, which can shift the phase by 1.7 % of peaking time.

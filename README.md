@@ -18,9 +18,9 @@ is used.
                           comparator --> cal_fsm --> code, half --> ten banks
 ```
 
-The tone runs at 2.72 MHz (top/tone.spice), the frequency at which biq2 of the channel at tt
-is in quadrature between codes 13.5 and 14.5, so that the calibration ends on code 14 and the
-channel peaks within 1 % of 250 ns there.
+The tone runs at 2.72 MHz (top/tone.spice), the frequency at which biq2 of the schematic channel
+at tt is in quadrature between codes 13.5 and 14.5. With the extracted core the calibration at
+tt ends on code 11, and the channel peaks within 1 % of 250 ns there.
 
 ## Results
 
@@ -43,7 +43,7 @@ estimate from .noise. Rows marked as mismatch runs hold over 20 fixed-seed sampl
 | csa loop phase margin, 5 pF | 60 deg min | 71.3 deg | 70.4 deg at ss_cold | csa_loop |
 | A_V loop phase margin | 45 deg min | 61.7 deg | 54.3 deg at ss_cold | gm_loop |
 | bias start-up after the supply ramp | 10 us max | 0.45 us | 0.71 us at ss_hot | startup |
-| model peaking time against transistors | 3 % max | no model yet | | |
+| model peaking time against transistors, extracted core | 3 % max | 0.31 % | | model |
 | calibrated code (design review R2) | 2 to 29 | 11 | 3 at ss_hot, 23 at ff_cold | channel |
 | csa 10 to 90 % rise | 10 ns max | 7.43 ns | 8.21 ns at ss_hot | csa_loop |
 | nominal tone at the shaper outputs, extracted core | 0.5 mV max | 0.097 mV | 0.166 mV at ff_cold | tone |
@@ -74,12 +74,17 @@ reason. The figures are recorded in doc/design_review.rst beside the findings th
 ## Tools and commands
 
 The sign-off tool `signoff` is required, with ngspice 45, Icarus Verilog 13, tclsh 8.6 with
-tcltest, Magic 8.3, KLayout's Python module (PYTHON_EXE) and the IHP SG13G2 kit under PDK_ROOT.
+tcltest, Magic 8.3, OpenVAF, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under
+FLOW_HOME, KLayout's Python module (PYTHON_EXE) and the IHP SG13G2 kit under PDK_ROOT.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the list of open items.
 
 | Command | Effect |
 |---|---|
 | `make channel` | builds the logic and runs the channel bench at tt with its figures |
+| `make model` | compiles the Verilog-A model into build/model/vilcor.osdi with OpenVAF |
+| `make model-linearity` | runs the model bench at tt, then the model from 0 to 50 fC in 1 fC steps, outside CI, and writes doc/model-linearity.md |
+| `make model-pileup` | the same parameters, six 50 fC pulses at 10 to 60 us spacing, outside CI, and writes doc/model-pileup.md |
+| `make plots` | draws the datasheet plots in doc/plots/ from the run folders of a whole sign-off run (PLOT_RUNS, build/signoff/vilcor/spec by default), in a Python environment of its own with matplotlib |
 | `make layout` | draws the core with Magic into build/layout/core.gds |
 | `make layout-picture` | renders doc/core_layout.png from that GDS |
 | `make test` | builds the logic, runs the tcltest and Icarus tests and `signoff run` on every configuration (this is what .ci/run calls) |
@@ -94,10 +99,12 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | cells/ | one SPICE subcircuit a block |
 | top/ | the analog top, the logic's d_cosim wrapper, the channel top and the tone frequency |
 | rtl/ | cal_fsm in SystemVerilog |
+| model/ | the channel in Verilog-A |
+| flow/ | cal_fsm through the stock OpenROAD flow: configuration, constraints and the bench script |
 | benches/ | ngspice decks |
 | scripts/ | Tcl measurement scripts, with tcltest tests in tests/scripts/ |
 | layout/ | the Magic script that draws the core, and the GDS and picture scripts |
 | signoff/ | the locked limits, the configurations and the list of open items |
 | sweeps/ | configurations of the crossing and mismatch runs kept outside CI |
-| tests/ | tcltest tests of the scripts, the Icarus bench and the planted faults |
-| doc/ | the review table and design notes |
+| tests/ | tcltest tests of the scripts, the Icarus benches and the planted faults |
+| doc/ | the datasheet, the review table, the model's records and design notes |
