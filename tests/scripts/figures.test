@@ -2,8 +2,11 @@ package require tcltest 2.5
 namespace import -force tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. .. scripts figures.tcl]
 
+set casedir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] figures-test-[pid]]
+file mkdir $casedir
+
 proc write_case {name text} {
-    set path [file join [tcltest::temporaryDirectory] $name]
+    set path [file join $::casedir $name]
     set stream [open $path w]
     puts -nonewline $stream $text
     close $stream
@@ -39,7 +42,7 @@ test figures-table {a row's line names both extremes and counts its runs} -body 
 } -result {| gain | 17.38 (ss_hot) | 20.2 | 23.26 (ff_cold) | mV/fC | 3 | layout |}
 
 test figures-missing {a missing file fails} -body {
-    figures::read_values [file join [tcltest::temporaryDirectory] none.csv]
+    figures::read_values [file join $::casedir none.csv]
 } -returnCodes error -match glob -result {figures: no values at *}
 
 test figures-header {a file without the header fails} -body {
@@ -58,4 +61,5 @@ test figures-empty {a file with the header only fails} -body {
     figures::read_values [write_case empty.csv $header]
 } -returnCodes error -match glob -result {*holds no rows}
 
+file delete -force $casedir
 cleanupTests
