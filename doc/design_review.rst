@@ -188,7 +188,11 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        +0.5 V step at 3.0 V.
      - A
      - Complementary series switches in the cr banks sized for the full s2d swing at 3.0 V.
-     - Bench shaper at ss_cold with fast passives: not yet run.
+     - Bench shaper at ss_cold with fast passives: not run, because benches/shaper.sp is a
+       first-cut deck of one side on tied-off bias lines (C10) and no crossing of the sweeps
+       pairs ss devices at -40 C with best-case passives. The channel bench at ss_cold (3.0 V,
+       worst-case passives) takes the 50 fC step through the complementary switches with inl
+       0.43 % (final sign-off run, extracted core).
    * - S6
      - The g_m servo loop has no stability check, and ringing on V_DS would move g_m on every
        section together.

@@ -66,15 +66,15 @@ proc figures::number {value} {
 
 # markdown table: one line a row of the run
 proc figures::table {rows} {
-    set lines [list "| Row | Minimum | Typical (tt) | Maximum | Unit | Runs | Netlist |" "|---|---|---|---|---|---|---|"]
+    set lines [list "| Row | Minimum | Typical (tt) | Maximum | Unit | Runs |" "|---|---|---|---|---|---|"]
     dict for {row entry} $rows {
-        lassign $entry unit netlist values
+        lassign $entry unit - values
         lassign [spread $values] least typical greatest
         lassign $least low low_where
         lassign $greatest high high_where
         set count [expr {[llength $values] / 2}]
-        lappend lines [format "| %s | %s (%s) | %s | %s (%s) | %s | %d | %s |" $row \
-            [number $low] $low_where [number $typical] [number $high] $high_where $unit $count $netlist]
+        lappend lines [format "| %s | %s (%s) | %s | %s (%s) | %s | %d |" $row \
+            [number $low] $low_where [number $typical] [number $high] $high_where $unit $count]
     }
     return [join $lines \n]
 }

@@ -39,7 +39,7 @@ test figures-read {rows keep their unit, netlist and every value} -body {
 test figures-table {a row's line names both extremes and counts its runs} -body {
     set path [write_case values.csv "${header}gain,ss_hot,17.38,mV/fC,layout\ngain,tt,20.2,mV/fC,layout\ngain,ff_cold,23.26,mV/fC,layout\n"]
     lindex [split [figures::table [figures::read_values $path]] \n] 2
-} -result {| gain | 17.38 (ss_hot) | 20.2 | 23.26 (ff_cold) | mV/fC | 3 | layout |}
+} -result {| gain | 17.38 (ss_hot) | 20.2 | 23.26 (ff_cold) | mV/fC | 3 |}
 
 test figures-missing {a missing file fails} -body {
     figures::read_values [file join $::casedir none.csv]

@@ -24,11 +24,11 @@ tt ends on code 11, and the channel peaks within 1 % of 250 ns there.
 
 ## Results
 
-Every figure below comes from the final `signoff run` of .ci/run on a clean clone (24 minutes on
-8 cores), over the five corners of the limits file: signoff/vilcor.toml simulates the extracted
+Every figure below comes from the final `signoff run` of .ci/run on a clean clone (45 minutes on
+8 cores, against the 30 minutes that CI aims at), over the five corners of the limits file: signoff/vilcor.toml simulates the extracted
 core (biq2_p, biq2_n, their banks, the summer and the replica summer) with the schematics of the
 other blocks and their estimated wire loads, and signoff/core.toml judges the drawn core alone.
-The first eleven rows are the specification's, the rest the project's own. The ENC is an
+The first sixteen rows are the specification's, the rest the project's own. The ENC is an
 estimate from .noise. Rows marked as mismatch runs hold over 20 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst corner | Bench |
@@ -43,7 +43,12 @@ estimate from .noise. Rows marked as mismatch runs hold over 20 fixed-seed sampl
 | csa loop phase margin, 5 pF | 60 deg min | 71.3 deg | 70.4 deg at ss_cold | csa_loop |
 | A_V loop phase margin | 45 deg min | 61.7 deg | 54.3 deg at ss_cold | gm_loop |
 | bias start-up after the supply ramp | 10 us max | 0.45 us | 0.71 us at ss_hot | startup |
-| model peaking time against transistors, extracted core | 3 % max | 0.31 % | | model |
+| model peaking time against transistors, extracted core | 3 % max | 0.31 % | 0.51 % at ff_cold | model |
+| logic bench failures | 0 max | 0 of 208 checks | | logic |
+| outputs unknown after reset | 0 max | 0 in 1859 samples | | logic |
+| setup slack, slow and fast, 5 % derate | 0 ns min | 49.05 ns | | flow |
+| hold slack, slow and fast, 5 % derate | 0 ns min | 0.104 ns | | flow |
+| routing violations | 0 max | 0 | | flow |
 | calibrated code (design review R2) | 2 to 29 | 11 | 3 at ss_hot, 23 at ff_cold | channel |
 | csa 10 to 90 % rise | 10 ns max | 7.43 ns | 8.21 ns at ss_hot | csa_loop |
 | nominal tone at the shaper outputs, extracted core | 0.5 mV max | 0.097 mV | 0.166 mV at ff_cold | tone |
@@ -67,6 +72,13 @@ layout fault (one side's bit-4 units on the bit-3 plate track) reads 19.9 to 25.
 covers 151959 um2. The sweeps outside CI are recorded in doc/crossings.md, doc/mismatch.md and
 doc/recal.md; the comparator's own offset over 20 samples (0.58 mV, 1 sigma, schematic) is in
 doc/notes/comparator-offset.md.
+
+In the same run signoff/vilcor.toml catches its three planted faults: the csa's compensation
+capacitor drawn a quarter of its area (row csa_pm), the s2d p follower's source drawn a twentieth
+of its width, which slews on every pulse while the model does not (row model_tpeak), and
+cal_fsm strobing on cycle 2 of a trial (row logic_bench). The datasheet, doc/datasheet.md,
+gives the pins, the calibration's timing, the tone source and the figures over the five corners
+with their plots.
 
 Rows not met, and parts not built, are listed in signoff/pending with their best figure and
 reason. The figures are recorded in doc/design_review.rst beside the findings that they cover.

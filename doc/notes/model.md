@@ -38,15 +38,18 @@ behaviour under large swings, the tone path, the calibration loop, noise and the
 not in it. The csa's feedback decays with the time constant of a 20 fC pulse at every amplitude.
 A fault that acts only on large signals therefore moves the transistors and not the model: the
 planted fault in the s2d's p follower source (tests/faults/s2d_follower_source.patch) slews the
-p output and gives 4.4 to 5.4 % at tt, ss_hot and ff_hot (`signoff sim ... model` on a patched
-copy, extracted core), where the clean design gives well under 1 %.
+p output and gives 4.4 to 6.4 % over the five corners (faults check of the final sign-off run,
+extracted core), where the clean design gives at most 0.51 %.
 
 ## Figures
 
 | Run | Corner | Code | Transistor (ns) | Model (ns) | Error |
 |---|---|---|---|---|---|
 | `signoff sim signoff/vilcor.toml model --corner tt` (build/model/bench, extracted core) | tt | 11 | 252.5 | 251.7 | 0.31 % |
-| `signoff sim signoff/vilcor.toml model --corner ss_hot,ff_cold` (extracted core) | ss_hot, ff_cold | 3, 23 | | | 0.24 % and 0.51 % |
+| `signoff sim signoff/vilcor.toml model --corner ss_hot,ff_cold` (extracted core) | ss_hot | 3 | 254.9 | 254.3 | 0.24 % |
+| the same run | ff_cold | 23 | 250.3 | 249.0 | 0.51 % |
+| `signoff sim signoff/vilcor.toml model --corner ss_cold,ff_hot` (extracted core) | ss_cold | 5 | 251.9 | 250.8 | 0.45 % |
+| the same run | ff_hot | 21 | 255.9 | 255.0 | 0.32 % |
 
 The long records run on the model with the parameters of the tt bench: `make model-linearity`
 writes doc/model-linearity.md (0 to 50 fC in 1 fC steps) and `make model-pileup` writes
