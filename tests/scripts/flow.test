@@ -103,7 +103,7 @@ test missing-file {a missing report fails} -body {
 } -returnCodes error -match glob -result {*missing*}
 
 test route-case-file {the last router count and the last antenna check add up} -body {
-    flow::route_violations [flow::read_text [file join $cases flow_route.log]]
+    flow::route_violations [flow::read_text [file join $cases flow_route.txt]]
 } -result 3
 
 test route-clean {a clean route reads zero} -body {
