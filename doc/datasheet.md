@@ -67,7 +67,7 @@ bit is kept or cleared. The half unit is off during the trials and on afterwards
 is the nearest code. A pulse on cal_req repeats the search and the code is held between
 searches.
 
-| Event | Time after reset release |
+| Event | Time after reset release (channel bench at tt, final sign-off run, extracted core) |
 |---|---|
 | first trial code (16) applied | 2.5 us |
 | strobe of bit 4 to bit 0 | 9.5, 17.5, 25.5, 33.5 and 41.5 us |
@@ -87,16 +87,17 @@ of the next search. With manual high the code follows code_in, done is high and 
 | source impedance | 1 kohm (as run in every bench) |
 | DC level | any; the tone is AC-coupled inside, with a DC return of its own |
 
-The peaking time follows the tone frequency one for one: a tone 2 % high gives a peaking time
-about 2.4 % short at tt. The tone's frequency error therefore adds to the peaking-time error
+The peaking time follows the tone frequency one for one: by the architecture's estimate a tone
+2 % high gives a peaking time about 2.4 % short at tt. The tone's frequency error therefore adds to the peaking-time error
 after calibration, whose budget without it is 4.9 % against the specification's 5 %. The 0.1 %
 of peaking time left over holds a tone within about 0.08 % of 2.72 MHz.
 
 The tone's phase detector was run with 15, 22 and 30 mV of tone at the summer and its replica,
 and with the summer's lag 85 to 95 degrees behind the replica (benches/phase_det.sp). Its
 systematic offset row judges 22 mV, the amplitude that the channel gives the detector after
-calibration (22.9 to 25.5 mV at the biq2 outputs over the five corners). At 15 and 30 mV the
-offset is -0.77 and +0.58 degree at ss_cold and at most 0.40 degree elsewhere.
+calibration (22.9 to 25.5 mV at the biq2 outputs over the five corners, channel bench, final
+sign-off run, extracted core). At 15 and 30 mV the offset is -0.77 and +0.58 degree at ss_cold and
+at most 0.40 degree elsewhere (`signoff sim` of the phase_det bench, schematic, design review C4).
 
 ## Electrical characteristics
 
@@ -187,8 +188,9 @@ The ENC by budget line (enc bench, same run, extracted core, e- rms):
 | level shifters | leakage only | |
 | channel | 1122 uA, 3.70 mW | 6 mW |
 
-The currents are from an operating point of the channel at tt with one 0 V source per block
-(design review D4). The csa, s2d and comparator draw more than the specification's budget lines
+The currents are from an operating point of the channel at tt with the extracted core and one
+0 V source per block (design review D4); the power of 3.70 mW is the channel bench's, final
+sign-off run. The csa, s2d and comparator draw more than the specification's budget lines
 and the channel stays within its 6 mW.
 
 ## Calibration logic
