@@ -67,7 +67,8 @@ let loop_phase = cph(loop)*180/pi
 meas ac loop_dc_db find loop_db at=10e3
 meas ac crossover_hz when loop_db=0 fall=1
 meas ac crossover_phase find loop_phase at=crossover_hz
-let pm_deg = 180 + crossover_phase
+* cph unwraps from DC, where the loop may start a turn away
+let pm_deg = 180 + crossover_phase - 360*floor((crossover_phase + 180)/360)
 meas ac loop_tone_db find loop_db at=2.7e6
 print pm_deg
 .endc

@@ -21,7 +21,7 @@ xstart_sense start_gate pass_gate vss vss sg13_hv_nmos w=2u l=1u  $ pass_gate ru
 
 * a_v load bias
 xpvn vn vp vdd vdd sg13_hv_pmos w=1.7u l=4u
-xnvn vn vn vss vss sg13_hv_nmos w=1u l=8u  $ 1 uA diode, copied by every transconductor
+xnvn vn vn vss vss sg13_hv_nmos w=1u l=4u  $ 1 uA diode, copied by every transconductor, short for the sinks' headroom when cold
 
 * sink reference
 xpsink cascode vp vdd vdd sg13_hv_pmos w=12u l=4u  $ one unit
@@ -41,8 +41,8 @@ xpsense error vp vdd vdd sg13_hv_pmos w=3u l=4u  $ balances when g_m times the r
 xcc error vss cap_cmim w=30u l=30u  $ dominant pole of the servo
 
 * v_ds drive
-xfollow vdd error vtune vss sg13_hv_nmos w=20u l=1u
-xnfollow vtune vn vss vss sg13_hv_nmos w=4u l=8u
+xfollow vdd error vtune vss sg13_hv_nmos w=160u l=1u ng=8  $ carries every A_V unit's current, about 250 uA, at the V_GS that 30 uA had in 20 um
+xnfollow vtune vn vss vss sg13_hv_nmos w=4u l=4u
 xctune vtune vss cap_cmim w=36u l=36u  $ 2 pF
 
 * line decoupling

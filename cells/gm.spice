@@ -1,4 +1,7 @@
-.subckt gm out in1 in2 vp vn vtune vdd vss w1=1u w2=1u l1=8u l2=8u
+.subckt gm out in1 in2 vp vn vtune vdd vss w1=1u w2=1u l1=8u l2=8u av={max(1,floor((w1/l1+w2/l2)/0.15+0.75))}
+
+* The A_V loop is built of av units, one for every 0.15 square of triode input, so that the
+* noise it puts on V_DS stays under a tenth of the cell's own as a cell is scaled.
 
 * triode inputs
 * Fingers stay between 0.43 and 0.6 um wide, where the current per square is within 1 % of the
@@ -8,15 +11,18 @@ xm2 x in2 vss vss sg13_hv_nmos w={w2} l={l2} ng={ceil(w2/0.6u-0.001)}
 
 * regulated cascode
 xm3 out gate x vss sg13_hv_nmos w={32u*(w1/l1+w2/l2)} l=0.5u ng={ceil(8*(w1/l1+w2/l2)-0.001)}  $ near weak inversion, high g_m keeps x quiet against the triode conductance
-xm4 drive x vtune vtune sg13_hv_pmos w=8u l=1.5u  $ A_V, 12 um^2 holds V_DS within 0.7 % (1 sigma), wide for loop gain at the tone
-xm5 drive vn vss vss sg13_hv_nmos w=2u l=8u  $ 2 uA, A_V's 1 uA and the shift current
-xc_drive drive vss cap_cmim w=4u l=4u  $ sets the A_V loop crossover below the pole at x
+xm4 drive x vtune vtune sg13_hv_pmos w={av*36u} l=1u ng={av*6}  $ A_V, 4.5 uA a unit near weak inversion, so that its noise at x is a twentieth of the cell's
+xm5 drive vn vss vss sg13_hv_nmos w={av*4.5u} l=4u ng={av}  $ 5.7 uA a unit, A_V's current and the shift current
+xc_drive drive vss cap_cmim w=12u l={av*12u}  $ sets the A_V loop crossover below the pole at x
 
 * level shift
-* A fixed 1 uA through the resistor holds the cascode gate 0.3 V above the A_V drain, so A_V
-* keeps 0.25 to 0.5 V of source-drain voltage over the corners instead of a difference of thresholds.
-xm8 gate vp vdd vdd sg13_hv_pmos w=1.7u l=4u  $ 1 uA
-xr_shift gate drive vss rhigh w=0.5u l=110u b=0  $ 300 kohm, balances the A_V margin when hot against the sink margin when cold
+* A fixed current through the resistor holds the cascode gate about 0.4 V above the A_V drain, so
+* A_V keeps 0.15 to 0.67 V of source-drain voltage over the corners instead of a difference of
+* thresholds. The capacitor across it takes the shift source's noise to the drive node, where the
+* loop suppresses it.
+xm8 gate vp vdd vdd sg13_hv_pmos w={av*2.3u} l=4u ng={av}  $ 1.4 uA a unit
+xr_shift gate drive vss rhigh w={av*0.5u} l=110u b=0  $ 300 kohm a unit, balances the A_V margin when hot against the sink margin when cold
+xc_shift gate drive cap_cmim w=12u l={av*12u}
 
 * output source
 xm6 out vp vdd vdd sg13_hv_pmos w={96u*(w1/l1+w2/l2)} l=4u ng={ceil(8*(w1/l1+w2/l2)-0.001)}  $ 12 um a square of input, 4 um for matching

@@ -30,8 +30,8 @@ xm_sink_p drain_p nref vss vss sg13_hv_nmos w=4u l=8u  $ 5 uA, long so that its 
 
 * output followers
 * every bank unit loads the outputs, the off ones through their keepers to vbank
-xm_source_p outp ib vdd vdd sg13_hv_pmos w=12u l=2u ng=3  $ 15 uA, 1/g_m of the follower into 0.6 pF near 4 ns
-xm_follow_p vss drain_p outp outp sg13_hv_pmos w=15u l=0.5u  $ the former density at 15 uA, so its v_sg is unchanged
-xm_source_n outn ib vdd vdd sg13_hv_pmos w=12u l=2u ng=3  $ as the p side
-xm_follow_n vss drain_n outn outn sg13_hv_pmos w=15u l=0.5u  $ as the p side
+xm_source_p outp ib vdd vdd sg13_hv_pmos w=36u l=2u ng=9  $ 45 uA, 1/g_m of the follower into cr's 1.8 pF near 4 ns
+xm_follow_p vss drain_p outp outp sg13_hv_pmos w=45u l=0.5u ng=3  $ the former density at 45 uA, so its v_sg is unchanged
+xm_source_n outn ib vdd vdd sg13_hv_pmos w=36u l=2u ng=9  $ as the p side
+xm_follow_n vss drain_n outn outn sg13_hv_pmos w=45u l=0.5u ng=3  $ as the p side
 .ends

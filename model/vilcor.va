@@ -36,6 +36,11 @@ module vilcor(in, outp, outn);
     parameter real c0_o1 = 26;
     parameter real c0_a2 = 16;
     parameter real c0_o2 = 16;
+    parameter real k_cr = 1 from (0:inf);
+    parameter real k_a1 = 1 from (0:inf);
+    parameter real k_o1 = 1 from (0:inf);
+    parameter real k_a2 = 1 from (0:inf);
+    parameter real k_o2 = 1 from (0:inf);
 
     // gm ratios, w/l of each input
     parameter real r_cr = 0.13925;
@@ -74,11 +79,11 @@ module vilcor(in, outp, outn);
 
     analog begin
         step = code * cu + half * cu_half;
-        c_cr = c0_cr * cu + step;
-        c_a1 = c0_a1 * cu + step;
-        c_o1 = c0_o1 * cu + step;
-        c_a2 = c0_a2 * cu + step;
-        c_o2 = c0_o2 * cu + step;
+        c_cr = k_cr * (c0_cr * cu + step);
+        c_a1 = k_a1 * (c0_a1 * cu + step);
+        c_o1 = k_o1 * (c0_o1 * cu + step);
+        c_a2 = k_a2 * (c0_a2 * cu + step);
+        c_o2 = k_o2 * (c0_o2 * cu + step);
 
         // csa
         I(in) <+ V(in) / r_in;

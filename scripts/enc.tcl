@@ -183,6 +183,52 @@ proc enc::block_of {device} {
     return detector
 }
 
+# role of a device in a transconductor of the shaper (cr, biq1, the core's biq2 and summers):
+# the triode inputs, the output source, the A_V loop, or other (cascode, banks); none elsewhere
+proc enc::role_of {device} {
+    set block [block_of $device]
+    if {![regexp {^(crp|crn|biq1p|biq1n|core)$} $block]} {
+        return ""
+    }
+    set fields [split $device .]
+    foreach field [lreverse $fields] {
+        switch -- $field {
+            xm1 - xm2 {return triode}
+            xm6 {return source}
+            xm4 - xm5 - xm8 - xr_shift - xc_shift - xc_drive {return av_loop}
+        }
+    }
+    return other
+}
+
+# shares of the noise power, in percent, grouped by a command that names a device's group; a
+# device the command gives no group is left out
+proc enc::shares_by {devices grouping} {
+    set total 0.0
+    dict for {name volts} $devices {
+        set total [expr {$total + $volts * $volts}]
+    }
+    if {$total <= 0} {
+        error "enc: the devices carry no noise"
+    }
+    set power [dict create]
+    dict for {name volts} $devices {
+        set group [{*}$grouping $name]
+        if {$group eq ""} {
+            continue
+        }
+        if {![dict exists $power $group]} {
+            dict set power $group 0.0
+        }
+        dict set power $group [expr {[dict get $power $group] + $volts * $volts}]
+    }
+    set shares [dict create]
+    foreach group [lsort [dict keys $power]] {
+        dict set shares $group [expr {100.0 * [dict get $power $group] / $total}]
+    }
+    return $shares
+}
+
 # shares of the noise power by the lines of the ENC budget, each in electrons: input, the rest of
 # the csa (its feedback and bias devices), the detector's leakage, and everything after the csa
 proc enc::budget_lines {devices enc} {
@@ -340,6 +386,12 @@ proc enc::main {root} {
     set ranked [lsort -real -decreasing -stride 2 -index 1 $devices]
     set total [expr {$summed ** 2}]
     puts [format "noise_summed_uv = %.6g" [expr {1e6 * $summed}]]
+    dict for {block share} [shares_by $devices enc::block_of] {
+        puts [format "block %-10s %6.2f %%" $block $share]
+    }
+    dict for {role share} [shares_by $devices enc::role_of] {
+        puts [format "role %-10s %6.2f %%" $role $share]
+    }
     foreach {name volts} [lrange $ranked 0 19] {
         puts [format "share %-60s %6.2f %%  %6.1f e-" $name [expr {100.0 * $volts * $volts / $total}] [expr {$enc * $volts / sqrt($total)}]]
     }

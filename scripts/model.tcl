@@ -108,9 +108,14 @@ proc model::gm_cells {text name} {
     return $cells
 }
 
-# fixed units of a bank instance: m of crbank's xc0, or the bank's fixed parameter
+# fixed units of a bank instance: m of crbank's xc0, or the fixed parameter of a bank or crbank
+# instance, or its subcircuit's default
 proc model::fixed_units {text name instance} {
-    set default [parameters [lindex [subckt $text bank] 0]]
+    return [lindex [bank_size $text $name $instance] 0]
+}
+
+# fixed units and scale of a bank instance; a bank of scale k has k times every unit
+proc model::bank_size {text name instance} {
     foreach line [lrange [subckt $text $name] 1 end] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] ne $instance} {
@@ -119,17 +124,24 @@ proc model::fixed_units {text name instance} {
         set values [parameters $line]
         if {[string match -nocase *cap_cmim* $line]} {
             if {![dict exists $values m]} {
-                return 1
+                return {1 1}
             }
-            return [dict get $values m]
+            return [list [dict get $values m] 1]
         }
-        if {[dict exists $values fixed]} {
-            return [dict get $values fixed]
+        set plain [lsearch -all -inline -not -regexp $words =]
+        set type [string tolower [lindex $plain end]]
+        if {$type ni {bank crbank}} {
+            error "model: $name $instance is a $type, not a bank"
         }
-        if {![dict exists $default fixed]} {
-            error "model: the bank has no default fixed part"
+        set values [dict merge [parameters [lindex [subckt $text $type] 0]] $values]
+        if {![dict exists $values fixed]} {
+            error "model: $name $instance has no fixed part"
         }
-        return [dict get $default fixed]
+        set scale [expr {[dict exists $values scale] ? [dict get $values scale] : 1}]
+        if {![string is double -strict $scale] || $scale <= 0} {
+            error "model: $name $instance has scale '$scale'"
+        }
+        return [list [dict get $values fixed] $scale]
     }
     error "model: $name has no instance $instance"
 }
@@ -563,7 +575,7 @@ proc model::csa_figures {table} {
     return $figures
 }
 
-proc model::ac_figures {table load code ratios fixed} {
+proc model::ac_figures {table load code ratios fixed {scales {}}} {
     variable shaper_band
     variable pole_band
     variable sides
@@ -582,8 +594,10 @@ proc model::ac_figures {table load code ratios fixed} {
     set cu [dict get $parameters cu]
     set bank [dict create]
     foreach {node units} $fixed {
+        set scale [expr {[dict exists $scales $node] ? [dict get $scales $node] : 1.0}]
         dict set parameters c0_$node $units
-        dict set bank $node [expr {($units + $code) * $cu + [dict get $parameters half] * [dict get $parameters cu_half]}]
+        dict set parameters k_$node $scale
+        dict set bank $node [expr {$scale * (($units + $code) * $cu + [dict get $parameters half] * [dict get $parameters cu_half])}]
     }
 
     # s2d and buffer as one pole each
@@ -654,8 +668,13 @@ proc model::main {root} {
     # netlist: ratios, fixed units, extracted or drawn core
     set text [read_file $::env(SIGNOFF_NETLIST)]
     set ratios [ratios $text]
-    set fixed [list cr [fixed_units $text crbank xc0] a1 [fixed_units $text biq1 xca] o1 [fixed_units $text biq1 xcb] \
-        a2 [fixed_units $text biq2 xca] o2 [fixed_units $text biq2 xcb]]
+    set fixed {}
+    set scales {}
+    foreach {node name instance} {cr cr xcap a1 biq1 xca o1 biq1 xcb a2 biq2 xca o2 biq2 xcb} {
+        lassign [bank_size $text $name $instance] units scale
+        lappend fixed $node $units
+        lappend scales $node $scale
+    }
     set extracted [regexp -nocase {\mxbiqp_a\M} [join [subckt $text core] \n]]
     set probes [probes $extracted]
 
@@ -681,7 +700,7 @@ proc model::main {root} {
         error "model: the bank gates of the small-signal run do not hold code $code with the half unit: $volts"
     }
     set load [list [dict get $values probe_re] [dict get $values probe_im]]
-    set parameters [ac_figures [measure::read_table [file join $folder ac.dat]] $load $code $ratios $fixed]
+    set parameters [ac_figures [measure::read_table [file join $folder ac.dat]] $load $code $ratios $fixed $scales]
     set parameters [dict merge $parameters $ratios]
     dict unset parameters r2_tone
 

@@ -165,5 +165,37 @@ test budget-lines-order {the same devices listed in the other order give the sam
     lmap line {input csa leakage after} {format %.1f [dict get $lines $line]}
 } -result {625.5 208.5 625.5 417.0}
 
+test roles {roles of the shaper's transconductor devices, none outside the shaper} -body {
+    lmap name {n.xdut.xcrp.xload.xm1.nsg13_hv_nmos n.xdut.xbiq1n.xint.xm2.nsg13_hv_nmos n.xdut.xcore.xbiqp.xin.xm6.nsg13_hv_pmos
+        n.xdut.xbiq1p.xloss.xm4.nsg13_hv_pmos n.xdut.xcore.xsum.xin.xr_shift.nr1 n.xdut.xcrn.xload.xm3.nsg13_hv_nmos
+        n.xdut.xcsa.xm_input.nsg13_hv_pmos dleak} {enc::role_of $name}
+} -result {triode triode source av_loop av_loop other {} {}}
+
+set shaper [dict create n.xdut.xcrp.xload.xm1.nsg13_hv_nmos 3.0e-04 n.xdut.xcrp.xload.xm6.nsg13_hv_pmos 4.0e-04 \
+    n.xdut.xbiq1p.xint.xm5.nsg13_hv_nmos 1.0e-04 n.xdut.xcsa.xm_input.nsg13_hv_pmos 5.0e-04]
+
+test role-shares {shares of the whole noise power by role, devices of no role left out} -body {
+    set shares [enc::shares_by $shaper enc::role_of]
+    lmap role {av_loop source triode} {format %.2f [dict get $shares $role]}
+} -result {1.96 31.37 17.65}
+
+test role-shares-order {the same devices in the other order give the same shares} -body {
+    set reversed [dict create]
+    foreach name [lreverse [dict keys $shaper]] {
+        dict set reversed $name [dict get $shaper $name]
+    }
+    set shares [enc::shares_by $reversed enc::role_of]
+    list [dict keys $shares] [lmap role {av_loop source triode} {format %.2f [dict get $shares $role]}]
+} -result {{av_loop source triode} {1.96 31.37 17.65}}
+
+test block-shares {shares by block add up to the whole} -body {
+    set shares [enc::shares_by $shaper enc::block_of]
+    list [format %.2f [dict get $shares crp]] [format %.2f [tcl::mathop::+ {*}[dict values $shares]]]
+} -result {49.02 100.00}
+
+test shares-silent {devices that carry no noise fail} -body {
+    enc::shares_by [dict create n.xdut.xcrp.xload.xm1.nsg13_hv_nmos 0.0] enc::role_of
+} -returnCodes error -match glob -result {*carry no noise*}
+
 file delete -force $rawdir
 cleanupTests

@@ -70,6 +70,20 @@ test netlist-fixed {fixed units from crbank's m and from each bank's fixed param
     list [model::fixed_units $netlist crbank xc0] [model::fixed_units $netlist biq1 xca] [model::fixed_units $netlist biq2 xcb]
 } -result {26.0 26.0 16.0}
 
+test bank-size-scaled {fixed units and scale of bank and crbank instances, with their defaults} -body {
+    set scaled [string map {"vbank vdd vss crbank" "vbank vdd vss crbank scale=3" "vbank vss bank\nxint" "vbank vss bank scale=2\nxint"} $netlist]
+    set scaled [string map {".subckt crbank in out b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vbank vdd vss" ".subckt crbank in out b4 b3 b2 b1 b0 bh b4n b3n b2n b1n b0n bhn vbank vdd vss fixed=26 scale=1"} $scaled]
+    list [model::bank_size $scaled cr xcap] [model::bank_size $scaled biq1 xca] [model::bank_size $scaled biq1 xcb] [model::bank_size $scaled biq2 xca]
+} -result {{26.0 3.0} {26.0 2.0} {26.0 1} {16.0 1}}
+
+test bank-size-garbled {a scale that is not a positive number fails} -body {
+    model::bank_size [string map {"vbank vss bank fixed=16" "vbank vss bank fixed=16 scale=-2"} $netlist] biq2 xca
+} -returnCodes error -match glob -result {*scale '-2*}
+
+test bank-size-not-bank {an instance that is not a bank fails} -body {
+    model::bank_size $netlist biq1 xint
+} -returnCodes error -match glob -result {*not a bank*}
+
 test netlist-miswired {a transconductor on other nodes than the model assumes fails} -body {
     model::ratios [string map {"xint out a out" "xint out out a"} $netlist]
 } -returnCodes error -match glob -result {*biq1 xint is wired to out out a*}
@@ -345,6 +359,42 @@ test ac-figures {every parameter of a synthetic channel is found again from its 
     }
     list [dict get $found code] [dict get $found c0_a2] $wrong
 } -result {11 16 {}}
+
+test ac-figures-scaled {a cr bank of three times and biq1 banks of twice the units give the same parasitics} -body {
+    set ratios [model::ratios $netlist]
+    set values [dict merge $ratios [dict create gu 56e-6 cu 10.4e-15 cu_half 5.3e-15 s2d_p 2.43 s2d_n -2.46 \
+        tau_s2dp 8e-9 tau_s2dn 7e-9 buffer_gain 1.002 tau_buffer 5.5e-9 go_crp -1e-9 go_crn 2e-9 cp_crp 170e-15 cp_crn 180e-15]]
+    set fixed {cr 26 a1 26 o1 26 a2 16 o2 16}
+    set code 11
+    set step [expr {$code * 10.4e-15 + 5.3e-15}]
+    dict set values c_cr [expr {3 * (26 * 10.4e-15 + $step)}]
+    set scales {cr 3 a1 2 o1 2 a2 1 o2 1}
+    foreach side {p n} offset {0.0 1e-15} {
+        foreach section {1 2} {
+            foreach node {a o i} parasitic {110e-15 230e-15 80e-15} lag {3.5e-9 2.8e-9 2.9e-9} go {1e-7 -2e-8 6e-8} {
+                set own [expr {$node eq "i" ? 0.0 : (3 - $section) * ([dict get $fixed $node$section] * 10.4e-15 + $step)}]
+                dict set values cp_$node$section$side [expr {$parasitic + $offset}]
+                dict set values c_$node$section$side [expr {$own + $parasitic + $offset}]
+                dict set values lag_$node$section$side $lag
+                dict set values go_$node$section$side $go
+            }
+        }
+    }
+    set load [list [expr {1.0 / (56e-6 * [dict get $ratios r_cr])}] 0.0]
+    set found [model::ac_figures [synthetic_ac $values] $load $code $ratios $fixed $scales]
+    set wrong {}
+    foreach key {gu cu cu_half s2d_p s2d_n tau_s2dp tau_s2dn buffer_gain tau_buffer cp_crp cp_crn cp_a1p cp_o2n cp_i1n lag_a2p lag_i1n} {
+        if {![near [dict get $found $key] [dict get $values $key] 1e-3]} {
+            lappend wrong $key [dict get $found $key] [dict get $values $key]
+        }
+    }
+    foreach key {go_crp go_a1p go_o2n go_i2p} {
+        if {abs([dict get $found $key] - [dict get $values $key]) > 1e-10} {
+            lappend wrong $key [dict get $found $key] [dict get $values $key]
+        }
+    }
+    list [dict get $found k_cr] [dict get $found k_a1] [dict get $found k_o2] $wrong
+} -result {3 2 1 {}}
 
 test phasors-band {only the rows within the band are taken} -body {
     set table [dict create frequency {1e5 1e6 1e7} re_x {1 2 3} im_x {4 5 6}]
