@@ -134,15 +134,18 @@ print vcm_v vtune_v vbank_v vsg_vp_v vn_v vds_triode_v
 print line_csa_ua line_s2d_ua line_buf_ua line_det_ua line_cmp_ua
 
 * times from the end of the ramp, the supply at 99 %, to the last exit from the band
-* On the slow ramp vcm and vtune follow the supply up to about 2.87 V at ss_cold, which is still
-* the ramp and not the start-up that follows it.
+* The same times from 90 % of the supply are printed beside them. On the slow ramp vcm and vtune
+* follow the supply up to about 2.87 V at ss_cold, inside the ramp and below the 3.0 V minimum.
 * A line outside its band at the end of the fast run never settled, and reads 1e6 us.
 set worst = 0
+set worst90 = 0
 set ramp = slow
 foreach run $slow $fast
   setplot $run
   let level = 0.99*v(vdd)[length(time) - 1]
   let t_ramp = vecmin(time + (v(vdd) lt level))
+  let level90 = 0.9*v(vdd)[length(time) - 1]
+  let t_ninety = vecmin(time + (v(vdd) lt level90))
   foreach line $voltages $currents
     let band = {$slow}.band_{$line}
     let error = abs(x_{$line} - {$slow}.end_{$line})/{$slow}.scale_{$line}
@@ -150,6 +153,7 @@ foreach run $slow $fast
     let t_in = vecmin(time + (time le t_out))
     if t_in > 0.5
       let t_line = 1e6
+      let t_line90 = 1e6
     else
       let error_out = vecmax(error*(time eq t_out))
       let error_in = vecmax(error*(time eq t_in))
@@ -158,12 +162,19 @@ foreach run $slow $fast
       if t_line < 0
         let t_line = 0
       end
+      let t_line90 = 1e6*(t_cross - t_ninety)
+      if t_line90 < 0
+        let t_line90 = 0
+      end
     end
     let t_{$line}_{$ramp}_us = t_line
     let t_in_{$line} = t_in
     print t_{$line}_{$ramp}_us
     if t_line > $worst
       set worst = "$&t_line"
+    end
+    if t_line90 > $worst90
+      set worst90 = "$&t_line90"
     end
   end
   set ramp = fast
@@ -187,9 +198,11 @@ end
 print lines_off
 if lines_off > 0
   set worst = 1e6
+  set worst90 = 1e6
 end
 
 let t_start_us = $worst
-print t_start_us
+let t_start_from_90_us = $worst90
+print t_start_us t_start_from_90_us
 .endc
 .end

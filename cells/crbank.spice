@@ -35,4 +35,18 @@ xk2 p2 b2n vbank vss sg13_hv_nmos w={0.5u*scale} l=0.5u  $ smallest width from h
 xk1 p1 b1n vbank vss sg13_hv_nmos w={0.5u*scale} l=0.5u
 xk0 p0 b0n vbank vss sg13_hv_nmos w={0.5u*scale} l=0.5u
 xkh ph bhn vbank vss sg13_hv_nmos w={0.5u*scale} l=0.5u
+
+* plate wiring as in the drawn integrator banks, per plate, scaled with the bank
+xw4 p4 vss cparasitic c={scale*14.6f}
+xw3 p3 vss cparasitic c={scale*7.0f}
+xw2 p2 vss cparasitic c={scale*3.7f}
+xw1 p1 vss cparasitic c={scale*2.0f}
+xw0 p0 vss cparasitic c={scale*0.98f}
+xwh ph vss cparasitic c={scale*0.73f}
+xt4 in p4 cparasitic c={scale*6.7f}
+xt3 in p3 cparasitic c={scale*2.86f}
+xt2 in p2 cparasitic c={scale*1.44f}
+xt1 in p1 cparasitic c={scale*0.73f}
+xt0 in p0 cparasitic c={scale*0.39f}
+xth in ph cparasitic c={scale*0.41f}
 .ends

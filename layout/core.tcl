@@ -108,11 +108,28 @@ proc triode {w l} {
         viagate 0 viasrc 100 viadrn 100 doports 0]
 }
 
-# transconductor with a cascode of nf3 fingers of w3 and an output source of nf6 fingers of w6.
-# Its triode inputs, fingers f1 and f2 of length lt, sit at the inner edge when given, and
-# otherwise x is brought out there for inputs drawn elsewhere.
-proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
+# sizes that cells/gm.spice derives from the triode inputs: cascode fingers and width, output
+# source fingers and width, and the number of a_v loop units
+proc gm_sizes {w1 w2 l} {
+    set squares [expr {($w1 + $w2) / $l}]
+    set nf [expr {int(ceil(8 * $squares - 0.001))}]
+    set w3 [expr {round(3200 * $squares / $nf) / 100.0}]
+    set w6 [expr {round(9600 * $squares / $nf) / 100.0}]
+    set av [expr {max(1, int(floor($squares / 0.15 + 0.75)))}]
+    return [list $nf $w3 $nf $w6 $av]
+}
+
+# half width of a device's active area
+proc active_half {l nf} {
+    return [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+}
+
+# transconductor with a cascode of nf3 fingers of w3, an output source of nf6 fingers of w6 and
+# an a_v loop of av units. Its triode inputs, fingers f1 and f2 of length lt, sit at the inner
+# edge when given, and otherwise x is brought out there for inputs drawn elsewhere.
+proc gm_cell {name sizes {inputs {}}} {
     global ports
+    lassign $sizes nf3 w3 nf6 w6 av
 
     # device cells first, since the generator changes the edit cell
     set triode {}
@@ -122,36 +139,38 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
             lappend triode [triode $w $lt]
         }
     }
-    set cell_m5 [mos sg13_hv_nmos 2 8 1]
+    set cell_m5 [mos sg13_hv_nmos 4.5 4 $av]
     set cell_m3 [mos sg13_hv_nmos $w3 0.5 $nf3]
-    set cell_m4 [mos sg13_hv_pmos 4 1.5 2]
-    set cell_m8 [mos sg13_hv_pmos 1.7 4 1]
+    set cell_m4 [mos sg13_hv_pmos 6 1 [expr {6 * $av}]]
+    set cell_m8 [mos sg13_hv_pmos 2.3 4 $av]
     set cell_m6 [mos sg13_hv_pmos $w6 4 $nf6]
     set resistor_length 110.0
-    set cell_r [device rhigh w 0.5 l $resistor_length m 1 nx 1 guard 0 bar 0 doports 0]
-    set cell_c [device cap_cmim w 4 l 4 doports 0]
+    set resistor_width [expr {0.5 * $av}]
+    set cell_r [device rhigh w $resistor_width l $resistor_length m 1 nx 1 guard 0 bar 0 doports 0]
+    set cap_length [expr {12.0 * $av}]
+    set cell_c [device cap_cmim w 12 l $cap_length doports 0]
 
     load $name
     box values 0 0 0 0
 
-    # vertical plan
+    # vertical plan, the loop capacitors over the level shift resistor in the bottom band
     set band 0.6
-    set rail_vtune 7.2
-    set rail_vdd 8.1
-    set rail_vss 9.0
-    set ytap 10.0
-    set yrow 10.7
+    set rail_vtune 15.4
+    set rail_vdd 16.3
+    set rail_vss 17.2
+    set ytap 18.2
+    set yrow 18.9
 
     # row from the outer edge with the a_v sink and amplifier, the output sources, the cascode,
     # and any triode inputs at the inner edge where the ports leave
-    set x5 [expr {1.2 + 4.34}]
-    set nmos_end [expr {$x5 + 4.19 + 0.8}]
+    set x5 [expr {1.2 + [active_half 4 $av]}]
+    set nmos_end [expr {$x5 + $av * 2.19 + 0.8}]
     set well4_left [expr {$nmos_end + 1.5}]
-    set x4 [expr {$well4_left + 0.8 + 2.03}]
-    set well4_right [expr {$x4 + 2.03 + 0.8}]
+    set x4 [expr {$well4_left + 0.8 + [active_half 1 [expr {6 * $av}]]}]
+    set well4_right [expr {$x4 + [active_half 1 [expr {6 * $av}]] + 0.8}]
     set well6_left [expr {$well4_right + 2.0}]
-    set x8 [expr {$well6_left + 0.8 + 2.34}]
-    set x6 [expr {$x8 + 2.19 + 0.8 + 1.2 + $nf6 * 2.19 + 0.15}]
+    set x8 [expr {$well6_left + 0.8 + [active_half 4 $av]}]
+    set x6 [expr {$x8 + $av * 2.19 + 0.8 + 1.2 + $nf6 * 2.19 + 0.15}]
     set well6_right [expr {$x6 + $nf6 * 2.19 + 0.15 + 0.8}]
     set x3 [expr {$well6_right + 1.5 + $nf3 * 0.44 + 0.15}]
     set width [expr {$x3 + $nf3 * 0.44 + 2.0}]
@@ -197,9 +216,9 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
     }
 
     # m5, a_v current sink
-    set o5 [mos_origin $yrow 2]
+    set o5 [mos_origin $yrow 4.5]
     place $cell_m5 $x5 $o5
-    set top5 [expr {$o5 - 0.095 + 1.0}]
+    set top5 [expr {$o5 - 0.095 + 2.25}]
 
     # m3, cascode
     set o3 [mos_origin $yrow $w3]
@@ -207,14 +226,14 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
     set top3 [expr {$o3 - 0.095 + $w3 / 2.0}]
 
     # m4, a_v amplifier, in its own well at vtune
-    set o4 [mos_origin $yrow 4]
+    set o4 [mos_origin $yrow 6]
     place $cell_m4 $x4 $o4
-    set top4 [expr {$o4 - 0.095 + 2.0}]
+    set top4 [expr {$o4 - 0.095 + 3.0}]
 
     # m8 and m6, level shift source and output source
-    set o8 [mos_origin $yrow 1.7]
+    set o8 [mos_origin $yrow 2.3]
     place $cell_m8 $x8 $o8
-    set top8 [expr {$o8 - 0.095 + 0.85}]
+    set top8 [expr {$o8 - 0.095 + 1.15}]
     set o6 [mos_origin $yrow $w6]
     place $cell_m6 $x6 $o6
     set top6 [expr {$o6 - 0.095 + $w6 / 2.0}]
@@ -248,13 +267,19 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
         lappend reach(x) $width
     }
 
-    # m5 drain to drive, source to vss, gate to vn
+    # m5 drains to drive, sources to vss, gates to vn
     set ys5 [expr {$o5 - 0.095}]
-    strip [contact $x5 8 1 0] $ys5 $track(drive)
-    lappend reach(drive) [contact $x5 8 1 0]
-    strip [contact $x5 8 1 1] $ys5 $rail_vss
-    via 1 [contact $x5 8 1 1] $ytap
-    lappend reach(vn) [gate_riser $x5 [contact $x5 8 1 1] [expr {$top5 + 0.22}] $track(vn)]
+    for {set j 0} {$j <= $av} {incr j} {
+        set xj [contact $x5 4 $av $j]
+        if {$j % 2} {
+            strip $xj $ys5 $rail_vss
+            via 1 $xj $ytap
+        } else {
+            strip $xj $ys5 $track(drive)
+            lappend reach(drive) $xj
+        }
+    }
+    lappend reach(vn) [gate_riser $x5 [contact $x5 4 $av $av] [expr {$top5 + 0.22}] $track(vn)]
 
     # m3 drains to out, sources to x, gate to gate
     set ys3 [expr {$o3 - 0.095}]
@@ -265,23 +290,34 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
     }
     lappend reach(gate) [gate_riser $x3 [contact $x3 0.5 $nf3 $nf3] [expr {$top3 + 0.22}] $track(gate)]
 
-    # m4 drains to drive, source to vtune, gate to x
+    # m4 drains to drive, sources to vtune, gates to x
     set ys4 [expr {$o4 - 0.095}]
-    foreach j {0 2} {
-        strip [contact $x4 1.5 2 $j] $ys4 $track(drive)
-        lappend reach(drive) [contact $x4 1.5 2 $j]
+    set nf4 [expr {6 * $av}]
+    for {set j 0} {$j <= $nf4} {incr j} {
+        set xj [contact $x4 1 $nf4 $j]
+        if {$j % 2} {
+            strip $xj $ys4 $rail_vtune
+            via 1 $xj $ytap
+        } else {
+            strip $xj $ys4 $track(drive)
+            lappend reach(drive) $xj
+        }
     }
-    strip [contact $x4 1.5 2 1] $ys4 $rail_vtune
-    via 1 [contact $x4 1.5 2 1] $ytap
-    lappend reach(x) [gate_riser $x4 [contact $x4 1.5 2 2] [expr {$top4 + 0.22}] $track(x)]
+    lappend reach(x) [gate_riser $x4 [contact $x4 1 $nf4 $nf4] [expr {$top4 + 0.22}] $track(x)]
 
-    # m8 drain to gate, source to vdd, gate to vp
+    # m8 drains to gate, sources to vdd, gates to vp
     set ys8 [expr {$o8 - 0.095}]
-    strip [contact $x8 4 1 0] $ys8 $track(gate)
-    lappend reach(gate) [contact $x8 4 1 0]
-    strip [contact $x8 4 1 1] $ys8 $rail_vdd
-    via 1 [contact $x8 4 1 1] $ytap
-    lappend reach(vp) [gate_riser $x8 [contact $x8 4 1 1] [expr {$top8 + 0.22}] $track(vp)]
+    for {set j 0} {$j <= $av} {incr j} {
+        set xj [contact $x8 4 $av $j]
+        if {$j % 2} {
+            strip $xj $ys8 $rail_vdd
+            via 1 $xj $ytap
+        } else {
+            strip $xj $ys8 $track(gate)
+            lappend reach(gate) $xj
+        }
+    }
+    lappend reach(vp) [gate_riser $x8 [contact $x8 4 $av $av] [expr {$top8 + 0.22}] $track(vp)]
 
     # m6 drains to out, sources to vdd, gate to vp
     set ys6 [expr {$o6 - 0.095}]
@@ -310,9 +346,9 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
     # level shift resistor, one straight device
     # Drawn in segments, it leaves a net between every two of them in the extraction, and ngspice
     # then found no operating point for the channel (two segments still failed at tt). Drive takes
-    # the outer end, so that the long track falls on the node that the loop capacitor loads.
+    # the outer end, so that the long track falls on the node that the loop capacitors load.
     set xr [expr {0.8 + $resistor_length / 2.0 + 0.61}]
-    set yr [expr {$band + 0.6}]
+    set yr [expr {$band + 0.6 + ($resistor_width - 0.5) / 2.0}]
     place $cell_r $xr $yr 90
     set left [expr {$xr - $resistor_length / 2.0 - 0.28}]
     set right [expr {$xr + $resistor_length / 2.0 + 0.28}]
@@ -324,23 +360,40 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
         lappend reach($net) $xe
     }
 
-    # a_v loop capacitor over the resistor, bottom plate to vss and top plate to drive
-    set xm [expr {$x5 + 27.08}]
-    set ym [expr {$band + 0.6 + 2.25}]
-    place $cell_c $xm $ym
-    set xv [expr {$xm - 3.0}]
-    rect m5 [expr {$xm - 3.3}] [expr {$ym - 0.3}] [expr {$xm - 2.5}] [expr {$ym + 0.3}]
-    via 4 $xv $ym
-    vwire m4 $xv $ym $rail_vss
-    via 3 $xv $rail_vss
-    set xl [expr {$xm + 2.6 + 0.24 + 0.55}]
-    rect m6 [expr {$xm - 1.0}] [expr {$ym - 0.82}] [expr {$xl + 0.82}] [expr {$ym + 0.82}]
-    rect m5 [expr {$xl - 0.5}] [expr {$ym - 1.6}] [expr {$xl + 0.5}] [expr {$ym + 0.5}]
-    rect via5 [expr {$xl - 0.31}] [expr {$ym - 0.31}] [expr {$xl + 0.31}] [expr {$ym + 0.31}]
-    via 4 $xl [expr {$ym - 1.2}]
-    vwire m4 $xl [expr {$ym - 1.2}] $track(drive)
-    via 3 $xl $track(drive)
-    lappend reach(drive) $xl
+    # loop capacitors over the resistor: drive to vss on the outer side, and the shift capacitor
+    # from gate to drive beside it. The drive plate of the first and the bottom plate of the
+    # second share one metal5 landing between them.
+    set half_x [expr {$cap_length / 2.0}]
+    set ym [expr {$band + 6.6}]
+    set yv [expr {$ym + 4.0}]
+    set xd [expr {1.4 + $half_x}]
+    set xg [expr {$xd + 2 * $half_x + 3.7}]
+    place $cell_c $xd $ym 90
+    place $cell_c $xg $ym 90
+
+    # bottom plate of the drive capacitor up to the vss rail
+    set xb [expr {$xd - $half_x + 0.9}]
+    set yb [expr {$ym + 7.0}]
+    rect m5 [expr {$xb - 0.4}] [expr {$ym + 6.5}] [expr {$xb + 0.4}] [expr {$yb + 0.3}]
+    via 4 $xb $yb
+    vwire m4 $xb $yb $rail_vss
+    via 3 $xb $rail_vss
+
+    # top plates through topmetal1 to metal5 landings beside each capacitor, and down to metal4
+    foreach {xc net} [list $xd drive $xg gate] {
+        set xl [expr {$xc + $half_x + 1.39}]
+        rect m6 [expr {$xc + $half_x - 1.0}] [expr {$yv - 0.82}] [expr {$xl + 0.82}] [expr {$yv + 0.82}]
+        rect via5 [expr {$xl - 0.31}] [expr {$yv - 0.31}] [expr {$xl + 0.31}] [expr {$yv + 0.31}]
+        if {$net eq "drive"} {
+            rect m5 [expr {$xl - 0.5}] [expr {$yv - 1.6}] [expr {$xg - $half_x - 0.5}] [expr {$yv + 0.5}]
+        } else {
+            rect m5 [expr {$xl - 0.5}] [expr {$yv - 1.6}] [expr {$xl + 0.5}] [expr {$yv + 0.5}]
+        }
+        via 4 $xl [expr {$yv - 1.2}]
+        vwire m4 $xl [expr {$yv - 1.2}] $track($net)
+        via 3 $xl $track($net)
+        lappend reach($net) $xl
+    }
 
     # tracks and rails, the ports reaching the inner edge
     foreach net $nets {
@@ -350,10 +403,14 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
         }
         hwire m3 $track($net) [tcl::mathfunc::min {*}$xs_net] [tcl::mathfunc::max {*}$xs_net]
     }
-    # rails over the row only
+    # rails over the row only, but vss reaching the capacitor's bottom plate
     # Beside vdd, vtune picks up about 0.17 fF for every micron of rail.
     foreach {net y} [list vss $rail_vss vdd $rail_vdd vtune $rail_vtune] {
-        hwire m3 $y [expr {$shift + 0.3}] $width 0.5
+        set start [expr {$shift + 0.3}]
+        if {$net eq "vss"} {
+            set start [expr {min($start, $xb - 0.3)}]
+        }
+        hwire m3 $y $start $width 0.5
     }
 
     set ports($name) [dict create width $width height $height vss $rail_vss vdd $rail_vdd \
@@ -365,29 +422,24 @@ proc gm_cell {name nf3 w3 nf6 w6 {inputs {}}} {
     }
 }
 
-# bank units of the four banks in one array, dummy ring, plate switches and their channel
+# bank units of the four banks in one array, dummy ring, and the plate switches in the gaps
+# between the columns
 
-# bottom plate net of a unit, with the fixed part in the first base rows of every column
+# bottom plate net of a unit. Each bank has its fixed part in the first base rows of both its
+# columns, bit 4 in its column of the left half and the smaller bits in its column of the right.
 proc bank_row_net {row column base} {
-    set switched {4 4 4 4 4 4 4 4 3 3 3 3 2 2 1}
     if {$row < $base} {return vss}
-    if {$row - $base < [llength $switched]} {return [lindex $switched [expr {$row - $base}]]}
-    return [expr {$column < 4 ? "0" : "h"}]
+    if {$column < 4} {return 4}
+    return [lindex {3 3 3 3 3 3 3 3 2 2 2 2 1 1 0 h} [expr {$row - $base}]]
 }
 
 proc bank_cell {name} {
     global ports
     set unit [device cap_cmim w 2.58 l 2.58 doports 0]
     set half [device cap_cmim w 2.58 l 1.29 doports 0]
-    set switch_cell(4) [mos sg13_hv_nmos 2 0.5 1]
-    set switch_cell(3) [mos sg13_hv_nmos 1 0.5 1]
-    foreach bit {2 1 0 h} {
-        set switch_cell($bit) [mos sg13_hv_nmos 0.5 0.5 1]
-    }
-    set switch_width(4) 2
-    set switch_width(3) 1
-    foreach bit {2 1 0 h} {
-        set switch_width($bit) 0.5
+    foreach bit {4 3 2 1 0 h} w {2 1 0.5 0.5 0.5 0.5} {
+        set switch_width($bit) $w
+        set switch_cell($bit) [mos sg13_hv_nmos $w 0.5 1]
     }
 
     load $name
@@ -398,48 +450,42 @@ proc bank_cell {name} {
     set pitch 4.4
     set pitch_x 10.0
     set banks {A B C D D C B A}
-    set bits {4 3 2 1 0 h}
-    set offset(4) -2.8
-    set offset(3) -1.4
-    set offset(2) 0.0
-    set offset(1) 1.4
-    set offset(0) 2.8
-    set offset(h) 2.8
 
     # 16 fixed units in each bank, 8 rows of its two columns, then the switched units up to the
     # row of the single and half units
     set base 8
     set last [expr {$base + 15}]
 
-    # switches, their channel and the array from the bottom
+    # code, vbank and vss tracks below the array
     set ytap 0.6
-    set yswitch 1.3
-    set tracks {}
-    foreach bit {h 0 1 2 3 4} {lappend tracks b$bit}
-    lappend tracks vbank vss
-    foreach bank {A B C D} {
-        foreach bit $bits {lappend tracks $bank$bit}
-    }
-    set y [expr {$yswitch + 2.0 + 0.37 + 1.0}]
+    set tracks {vss vbank b4 b3 b2 b1 b0 bh}
+    set y 1.6
     foreach track $tracks {
         set ytrack($track) $y
-        set reach($track) {}
         set y [expr {$y + 1.0}]
     }
-    set ybottom [expr {$y + 0.2}]
+    set ybottom [expr {$y - 0.8}]
     set y0 [expr {$ybottom + 1.4 + 1.89 + $pitch}]
-    set pitch_switch 2.2
-    set count 24
-    set width [expr {max(9 * $pitch_x + 8.0, $count * $pitch_switch + 4.0)}]
+    set width [expr {9 * $pitch_x + 8.0}]
     set x0 [expr {($width - 9 * $pitch_x) / 2.0}]
+
+    # rows, 1.6 um further apart wherever a plate ends, so that the end of one plate faces the
+    # next from 2.2 um away
+    set y [expr {$y0 - $pitch}]
+    for {set row -1} {$row <= $last + 1} {incr row} {
+        set yr($row) $y
+        set y [expr {$y + $pitch}]
+        if {$row >= $base - 1 && $row <= $last && [bank_row_net $row 7 $base] ne [bank_row_net [expr {$row + 1}] 7 $base]} {
+            set y [expr {$y + 1.6}]
+        }
+    }
 
     # units and bottom plates
     for {set column -1} {$column <= 8} {incr column} {
         set x [expr {$x0 + ($column + 1) * $pitch_x}]
         set xc($column) $x
         for {set row -1} {$row <= $last + 1} {incr row} {
-            set y [expr {$y0 + $row * $pitch}]
-            set yr($row) $y
+            set y $yr($row)
             set dummy [expr {$column < 0 || $column > 7 || $row < 0 || $row > $last}]
             if {!$dummy && $row == $last && $column >= 4} {
                 # the kit cell's own top contact is too short for a cut on a 1.29 um plate
@@ -463,20 +509,80 @@ proc bank_cell {name} {
         }
     }
 
-    # bottom plate contacts, one for each run, and the metal4 lines down to the channel
+    # runs of units on one plate, each with its switch in the gap on the left of its column and a
+    # substrate tap below the switch. The lines of a gap run over the switches, vbank straight
+    # over their sources. Every gap carries the same lines to the same heights, whether its
+    # switches use them or not, so that every plate has the same surroundings.
+    for {set column 0} {$column <= 7} {incr column} {
+        set previous {}
+        for {set row $base} {$row <= $last} {incr row} {
+            set bit [bank_row_net $row $column $base]
+            if {$bit ne $previous} {
+                lappend runs $column $bit $row
+                set row_of($bit) $row
+            }
+            set previous $bit
+        }
+    }
+    set lines {vbank vss b4 b3 b2 b1 b0 bh}
+    foreach bit {4 3 2 1 0 h} {
+        set line_top(b$bit) [expr {$yr($row_of($bit)) + $switch_width($bit) / 2.0 + 0.22}]
+    }
+    set line_top(vbank) $yr($last)
+    set line_top(vss) [expr {$yr($last) - $switch_width(h) / 2.0 - 0.9}]
+    for {set gap 0} {$gap <= 8} {incr gap} {
+        set x [expr {$xc($gap) - 3.38}]
+        foreach net $lines {
+            vwire m4 $x $ytrack($net) $line_top($net) 0.2
+            via 3 $x $ytrack($net)
+            set x [expr {$x - 0.5}]
+        }
+    }
+    foreach {column bit row} $runs {
+        set x $xc($column)
+        set w $switch_width($bit)
+        set ya $yr($row)
+        set xs [expr {$x - 2.94}]
+        place $switch_cell($bit) $xs [expr {$ya + 0.095}]
+
+        # drain up to a metal5 tab on the plate's edge, source up to vbank
+        set xd [contact $xs 0.5 1 1]
+        vias 2 5 $xd $ya
+        rect m5 [expr {$xd - 0.19}] [expr {$ya - 0.2}] [expr {$x - 1.8}] [expr {$ya + 0.2}]
+        set xsource [contact $xs 0.5 1 0]
+        vias 2 4 $xsource $ya
+
+        # gate to its code line
+        set xline [expr {$xsource - 0.5 * [lsearch $lines b$bit]}]
+        set ygate [expr {$ya + $w / 2.0 + 0.22}]
+        rect m1 [expr {$xline - 0.19}] [expr {$ygate - 0.1}] $xs [expr {$ygate + 0.1}]
+        vias 1 4 $xline $ygate
+
+        # tap to the vss line
+        set xline [expr {$xsource - 0.5}]
+        set ytie [expr {$ya - $w / 2.0 - 0.9}]
+        tap p [expr {$xline - 0.6}] $ytie $xsource
+        vias 1 4 $xline $ytie
+    }
+
+    # vss strip under the plates of bits 1 to 4
+    # Bit 0 loses about 4 % of its unit to its switch and to the ends of its plate, which the
+    # longer plates share among more units. A metal4 strip to vss under the longer plates takes
+    # as much from each of their units, which evens the weight per unit to within 1 % at tt.
     for {set column 0} {$column <= 7} {incr column} {
         set x $xc($column)
-        set bank [lindex $banks $column]
-        foreach {bit yvia} [list 4 [expr {$y0 + ($base + 3.5) * $pitch}] 3 [expr {$y0 + ($base + 9.5) * $pitch}] \
-            2 [expr {$y0 + ($base + 12.5) * $pitch}] 1 [expr {$yr([expr {$base + 14}]) - 1.99}] \
-            [expr {$column < 4 ? "0" : "h"}] [expr {$yr($last) - ($column < 4 ? 1.99 : 1.345)}]] {
-            set xl [expr {$x + $offset($bit)}]
-            rect m5 [expr {min($x, $xl) - 0.19}] [expr {$yvia - 0.2}] [expr {max($x, $xl) + 0.19}] [expr {$yvia + 0.2}]
-            via 4 $xl $yvia
-            vwire m4 $xl $yvia $ytrack($bank$bit)
-            via 3 $xl $ytrack($bank$bit)
-            lappend reach($bank$bit) $xl
+        set ystart [expr {($yr([expr {$base - 2}]) + $yr([expr {$base - 1}])) / 2.0}]
+        via 4 $x $ystart
+        set ytop $ystart
+        for {set row $base} {$row <= $last} {incr row} {
+            set bit [bank_row_net $row $column $base]
+            if {$bit in {4 3 2}} {
+                set ytop [expr {$yr($row) + 1.6}]
+            } elseif {$bit eq "1" && $ytop < $yr($row)} {
+                set ytop $yr($row)
+            }
         }
+        vwire m4 $x $ystart $ytop 0.2
     }
 
     # top plates by a stripe of topmetal1 down each bank column, landing on metal5 above the top dummy
@@ -513,43 +619,16 @@ proc bank_cell {name} {
         via 3 [expr {$x + 1.2}] $ytrack(vss)
     }
 
-    # plate switches
-    set xfirst [expr {$width / 2.0 - ($count - 1) * $pitch_switch / 2.0 - 0.3}]
-    set index 0
-    foreach bank {A B C D} {
-        foreach bit $bits {
-            set x [expr {$xfirst + $index * $pitch_switch}]
-            set w $switch_width($bit)
-            set origin [mos_origin $yswitch $w]
-            place $switch_cell($bit) $x $origin
-            set ys [expr {$origin - 0.095}]
-            strip [contact $x 0.5 1 0] $ys $ytrack($bank$bit)
-            lappend reach($bank$bit) [contact $x 0.5 1 0]
-            strip [contact $x 0.5 1 1] $ys $ytrack(vbank)
-            lappend reach(vbank) [contact $x 0.5 1 1]
-            lappend reach(b$bit) [gate_riser $x [contact $x 0.5 1 1] [expr {$ys + $w / 2.0 + 0.22}] $ytrack(b$bit)]
-            incr index
-        }
-    }
+    # substrate tap under the channel
     tap p 0.5 $ytap [expr {$width - 0.5}]
     foreach x [list 0.8 [expr {$width - 0.8}]] {
         via 1 $x $ytap
         strip $x $ytap $ytrack(vss)
-        lappend reach(vss) $x
     }
 
-    # channel tracks, the shared lines reaching both edges. A plate track is drawn as long as its
-    # partner on the other side, since an off plate adds its wiring to the integrating node.
-    set partner {A B B A C D D C}
+    # channel tracks across the whole array
     foreach track $tracks {
-        set xs $reach($track)
-        if {$track in {vss vbank b4 b3 b2 b1 b0 bh}} {
-            lappend xs 0.2 [expr {$width - 0.2}]
-        } else {
-            set bank [string index $track 0]
-            lappend xs {*}$reach([dict get $partner $bank][string range $track 1 end])
-        }
-        hwire m3 $ytrack($track) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        hwire m3 $ytrack($track) 0.2 [expr {$width - 0.2}]
     }
 
     set ports($name) [dict create width $width height $top top $top_stubs \
@@ -570,7 +649,7 @@ proc summer_cell {name} {
 
     set wg [dict get $ports(gm_sum) width]
     set hg [dict get $ports(gm_sum) height]
-    set names {vp vn vss vdd vtune vpq vnq in1 in2 out}
+    set names {vp vn vdd vtune vpq vnq in1 in2 vss out}
     set k 0
     foreach net $names {
         set line($net) [expr {$wg + 1.5 + $k * 2.0}]
@@ -856,14 +935,6 @@ proc input_block {axis y stacks risers} {
 proc core_cell {} {
     global ports
 
-    gm_cell gm_in 5 3.32 5 9.96
-    gm_cell gm_loss 2 3.64 2 10.92
-    gm_cell gm_int 3 2.99 3 8.96
-    gm_cell gm_inv 2 2.4 2 7.2
-    gm_cell gm_sum 1 2.67 1 8 {{0.5} {0.5} 12}
-    bank_cell bank
-    summer_cell summer
-
     # biquad inputs, a stack for each transconductor from the bottom, each device with its gate
     # net and finger widths, in2 first as in the summer's cell, then the tracks fed from the side
     set inputs {
@@ -872,6 +943,19 @@ proc core_cell {} {
         gm_inv 8 {in2 {inverse 0.6} in1 {out 0.6}} {}
         gm_in 8 {in2 {tone 0.44 0.44} in1 {in 0.55 0.55 0.55 0.54 0.54 0.54}} {p in both tone n in}
     }
+
+    # transconductors sized from their inputs
+    foreach {cell length fingers entries} $inputs {
+        set total {}
+        foreach {input list} $fingers {
+            lappend total [tcl::mathop::+ {*}[lrange $list 1 end]]
+        }
+        lassign $total w2 w1
+        gm_cell $cell [gm_sizes $w1 $w2 $length]
+    }
+    gm_cell gm_sum [gm_sizes 0.5 0.5 12] {{0.5} {0.5} 12}
+    bank_cell bank
+    summer_cell summer
     # their device cells first, since the generator changes the edit cell
     foreach {cell length fingers entries} $inputs {
         foreach {input list} $fingers {

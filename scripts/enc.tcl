@@ -184,13 +184,18 @@ proc enc::block_of {device} {
 }
 
 # role of a device in a transconductor of the shaper (cr, biq1, the core's biq2 and summers):
-# the triode inputs, the output source, the A_V loop, or other (cascode, banks); none elsewhere
-proc enc::role_of {device} {
+# the triode inputs, the output source, the A_V loop, or other (cascode, banks); none elsewhere.
+# The extracted core's devices are numbered, so their roles come from extracted_roles.
+proc enc::role_of {device {extracted {}}} {
     set block [block_of $device]
     if {![regexp {^(crp|crn|biq1p|biq1n|core)$} $block]} {
         return ""
     }
     set fields [split $device .]
+    set instance [string tolower [lindex $fields [expr {[lsearch $fields xcore] + 1}]]]
+    if {$block eq "core" && [dict exists $extracted $instance]} {
+        return [dict get $extracted $instance]
+    }
     foreach field [lreverse $fields] {
         switch -- $field {
             xm1 - xm2 {return triode}
@@ -199,6 +204,49 @@ proc enc::role_of {device} {
         }
     }
     return other
+}
+
+proc enc::role_in {extracted device} {
+    return [role_of $device $extracted]
+}
+
+# roles of the devices of an extracted core from their nets: the A_V loop touches a cell's drive
+# or gate node, a triode input is a long NMOS from a cell's x node to vss, an output source a
+# PMOS from vdd with its gate on vp; instance names in lower case
+proc enc::extracted_roles {text} {
+    set roles [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "core"}]
+            continue
+        }
+        if {!$inside || ![string match x* [lindex $words 0]]} {
+            continue
+        }
+        set plain [lsearch -all -inline -not -regexp $words =]
+        set model [lindex $plain end]
+        set nets [lrange $plain 1 end-1]
+        set length 0.0
+        foreach word $words {
+            if {[regexp {^l=([0-9.e+-]+)(u?)$} $word -> number micro]} {
+                set length [expr {$number * ($micro eq "u" ? 1.0 : 1e6)}]
+            }
+        }
+        set role other
+        if {[lsearch -regexp $nets {_(drive|gate)$}] >= 0} {
+            set role av_loop
+        } elseif {$model eq "sg13_hv_nmos" && $length >= 8.0 && "vss" in [list [lindex $nets 0] [lindex $nets 2]] \
+                && [lsearch -regexp [list [lindex $nets 0] [lindex $nets 2]] {_x$}] >= 0} {
+            set role triode
+        } elseif {$model eq "sg13_hv_pmos" && [regexp {vp(_quiet)?$} [lindex $nets 1]] \
+                && "vdd" in [list [lindex $nets 0] [lindex $nets 2]]} {
+            set role source
+        }
+        dict set roles [lindex $words 0] $role
+    }
+    return $roles
 }
 
 # shares of the noise power, in percent, grouped by a command that names a device's group; a
@@ -389,7 +437,10 @@ proc enc::main {root} {
     dict for {block share} [shares_by $devices enc::block_of] {
         puts [format "block %-10s %6.2f %%" $block $share]
     }
-    dict for {role share} [shares_by $devices enc::role_of] {
+    set stream [open $::env(SIGNOFF_NETLIST) r]
+    set extracted [extracted_roles [read $stream]]
+    close $stream
+    dict for {role share} [shares_by $devices [list enc::role_in $extracted]] {
         puts [format "role %-10s %6.2f %%" $role $share]
     }
     foreach {name volts} [lrange $ranked 0 19] {

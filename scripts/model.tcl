@@ -130,7 +130,7 @@ proc model::bank_size {text name instance} {
         }
         set plain [lsearch -all -inline -not -regexp $words =]
         set type [string tolower [lindex $plain end]]
-        if {$type ni {bank crbank}} {
+        if {$type ni {bank ibank crbank}} {
             error "model: $name $instance is a $type, not a bank"
         }
         set values [dict merge [parameters [lindex [subckt $text $type] 0]] $values]

@@ -197,5 +197,36 @@ test shares-silent {devices that carry no noise fail} -body {
     enc::shares_by [dict create n.xdut.xcrp.xload.xm1.nsg13_hv_nmos 0.0] enc::role_of
 } -returnCodes error -match glob -result {*carry no noise*}
 
+set extracted_core {.subckt core inp inn tone outp outn sum sumref vp vn vtune vdd vss
+X0 vtune xbiqp_xint_x xbiqp_xint_drive vtune sg13_hv_pmos w=6u l=1u
+X3 xbiqn_xinv_gate xbiqn_xinv_drive vss rhigh l=0.11m w=0.5u
+X20 xbiqp_xinv_x outp vss vss sg13_hv_nmos w=0.6u l=8u
+X22 vss outn xsum_xin_x vss sg13_hv_nmos w=0.5u l=12u
+X24 xref_xload_gate xref_vp_quiet vdd vdd sg13_hv_pmos w=2.3u l=4u
+X26 vdd vp outp vdd sg13_hv_pmos w=8.96u l=4u
+X27 xbiqp_xin_x xbiqp_xin_gate xbiqp_a vss sg13_hv_nmos w=3.32u l=0.5u
+X29 xbiqp_a xbiqp_xca_p4 cap_cmim l=2.58u w=2.58u
+X30 xbiqp_xswitch vss vss vss sg13_hv_nmos w=2u l=0.5u
+.ends
+.subckt other a b
+X0 a b vss vss sg13_hv_nmos w=1u l=8u
+.ends
+}
+
+test extracted-roles {roles of an extracted core's numbered devices from their nets} -body {
+    set roles [enc::extracted_roles $extracted_core]
+    lmap name {x0 x3 x20 x22 x24 x26 x27 x29 x30} {dict get $roles $name}
+} -result {av_loop av_loop triode triode av_loop source av_loop other other}
+
+test extracted-roles-core-only {devices of other subcircuits are left out} -body {
+    dict size [enc::extracted_roles $extracted_core]
+} -result 9
+
+test extracted-role-of {a numbered device of the core takes its extracted role, others their names} -body {
+    set roles [enc::extracted_roles $extracted_core]
+    list [enc::role_in $roles n.xdut.xcore.x20.nsg13_hv_nmos] [enc::role_in $roles n.xdut.xcore.x26.nsg13_hv_pmos] \
+        [enc::role_in $roles n.xdut.xcore.x99.nsg13_hv_pmos] [enc::role_in $roles n.xdut.xcrp.xload.xm6.nsg13_hv_pmos]
+} -result {triode source other source}
+
 file delete -force $rawdir
 cleanupTests
