@@ -24,6 +24,7 @@ in cr, biq1 and biq2, led by the A_V devices, their 2 uA sinks and the PMOS sour
 | 1 | first transconductors, 4 um inputs, V_DS 0.22 V | 1326 e- |
 | 2 | 8 um inputs, so the servo doubles V_DS to 0.45 V: the triode term and the A_V gain halve | 871 e- |
 | 3 | s2d gain 1.95 to 2.45, biq1 input DC gain 2.55 to 1.86, cr bank off plates held at vbank | 742 e- (886 e- at ss_hot) |
+| 4 | A_V loop in units, cr at three and biq1 at twice the unit impedance, s2d followers three times | 525 e- (extracted core) |
 
 Run 3 is commit 8038283. Its parent, with the csa output follower already in, gave 808 e- at tt
 on the same bench, so run 3 takes 66 e- off. The ss_hot figure of the parent was not rerun.
@@ -108,3 +109,45 @@ carry 7.8 % of the output noise power, those of its input cell 7.0 % and those o
 such a cell into two instances of half the width halves that part at 2 uA per added cell. For
 biq1's two large cells on both sides that is about 4 % of the ENC for 8 uA. The row stays open
 with 742 e- at tt and 886 e- at ss_hot.
+
+## Run 4
+
+The enc bench now prints the shares of the output noise power by block and by device role (triode
+inputs, output sources, A_V loop, other); the extracted core's numbered devices take their roles
+from their nets. In the final CI run before this one the A_V loop carried 39 % of the noise of cr
+and biq1, and each stage's ENC squared per microampere was about 5300 e-^2/uA for cr, 1800 for
+biq1, 1100 for biq2 and the summers, 340 for the s2d and 250 for the csa's input.
+
+First the A_V loop was made quiet (doc/notes/av-loop-noise.md): its share of every cell's noise
+is now 7 to 10 % at tt, for about 170 uA over the channel. Then the stages were scaled in
+impedance by the marginal rule. cr carries three times its units, switches and transconductor
+width, and the s2d's followers three times their current to drive its banks; biq1 carries twice
+its units and widths, and its input cell 6 % less than twice, since the scaled cr node gave the
+channel 6 % more gain. The cr and biq1 banks now carry the drawn plate wiring (cells/ibank.spice,
+cells/crbank.spice). biq2 keeps its size: by the same rule it would take 1.26 times its current,
+which buys about 4 e- for about 80 uA, and it is the drawn core.
+
+| Enc bench, tt | Run 3 (final CI run, extracted) | Run 4 (extracted) |
+|---|---|---|
+| ENC | 780 e- | 525 e- |
+| code | 11 | 16 |
+| csa, share of noise power | 13.5 % | 28.8 % |
+| cr | 18.3 % | 8.3 % |
+| biq1 | 38.9 % | 24.2 % |
+| biq2 and the summers (core) | 23.3 % | 25.8 % |
+| s2d | 4.8 % | 10.1 % |
+| A_V loops | 39 % of cr's and biq1's noise | 4.9 % of all the noise power, 7 to 10 % of each cell's |
+| channel power (channel bench) | 3.70 mW | 5.23 mW |
+
+At run 4 the stages' ENC squared per microampere are about 200 e-^2/uA for biq1, biq2, the s2d
+and the csa's input, and 160 for cr with its followers, so the rule is met and the next
+microampere buys about as much anywhere.
+
+## What 400 e- would take
+
+At tt the run-4 channel has 276000 e-^2 of ENC squared. About 27000 of it does not scale with
+current (the csa's feedback and bias devices, the leakage and the buffer). The rest, about
+249000 e-^2, comes from stages that draw about 1300 uA between them and whose noise power falls
+as 1/I. 400 e- is 160000 e-^2, which leaves 133000 for those stages, 1.87 times less, so they
+would need about 1130 uA more and the channel about 9 mW. With the 0.47 mW left below 5.7 mW
+the same stages reach about 500 e-. The row stays open with its best figure.

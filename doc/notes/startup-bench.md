@@ -21,17 +21,19 @@ The currents are the devices' ids, read without a meter in any line, so the benc
 
 ## Results
 
-`signoff sim signoff/vilcor.toml startup --schematic` at five corners (the core from its schematic, since the redrawn core was not yet extracted):
+`signoff sim signoff/vilcor.toml startup` at five corners, extracted core:
 
-| Corner | startup.t_start_us | latest line (fast ramp) |
-|---|---|---|
-| tt | 7.87 | vcm |
-| ss_cold | 7.91 | vn (vtune 7.89) |
-| ss_hot | 9.67 | vtune |
-| ff_cold | 6.39 | vcm |
-| ff_hot | 7.70 | vtune |
+| Corner | startup.t_start_us | latest line (fast ramp) | t_start_from_90_us |
+|---|---|---|---|
+| tt | 7.95 | vcm | 8.04 |
+| ss_cold | 8.13 | vcm | 22.9 |
+| ss_hot | 9.87 | vtune | 38.0 |
+| ff_cold | 6.45 | vcm | 6.55 |
+| ff_hot | 7.78 | vtune | 7.87 |
 
-On the 1 ms ramp every line is settled by the end of the ramp at every corner. At ss_cold vcm and vtune still follow the supply up to about 2.87 V, so timed from 90 % of the supply, as the former bench did, vcm reads 55 us. That is the bias cell's supply dependence below 2.87 V, which lies inside the ramp and below the 3.0 V minimum supply, not a late start, so the row times from the end of the ramp.
+On the 1 ms ramp every line is settled by the end of the ramp at every corner. At ss_cold and ss_hot vcm and vtune still follow the supply up to about 2.87 V, so timed from 90 % of the supply, as the former bench did, they read 23 and 38 us. That is the bias cell's supply dependence between 2.7 and 2.87 V, inside the ramp and below the 3.0 V minimum supply, not a late start, so the row, start-up after the supply ramp, is timed from the end of the ramp, and t_start_from_90_us is printed beside it.
+
+The g_m servo's resistor branch rests 0.29 V above vcm, and its source from vdd runs out of headroom below about 2.87 V at ss_cold. Two changes were tried and taken back. With half the servo current through the resistor the slow ramp settled at 2.56 V at ss_cold, but the servo's bandwidth halved, the fast ramp took 10.4 to 12.9 us at four corners, and vtune still followed the supply to 2.82 V at ss_hot. With half the resistor and a sense cell of two units, the bias stayed off at ff_cold on the slow ramp (every ib line at 0.2 uA, vcm at 1.33 V), a second operating point that the former start-up circuit does not leave.
 
 ## Simulation problem
 
