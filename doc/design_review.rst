@@ -46,8 +46,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        fixed units of 10.4 fF and a 5-bit switched part of the same unit, tt at code 14
        (doc/notes/bank-range.md).
      - The channel bench prints the code (row code_range, 2 to 29): run at every corner, 5 at
-       ss_hot to 27 at ff_cold (schematic). Final CI run on the extracted core: 3 at ss_hot to
-       23 at ff_cold, 11 at tt.
+       ss_hot to 27 at ff_cold (schematic). CI run on the extracted core before D1 and D4: 3 at
+       ss_hot to 23 at ff_cold, 11 at tt; final CI run: 7 at ss_hot to 27 at ff_cold, 16 at tt.
    * - R3
      - The loop tunes biq2 only. The csa rise, s2d and buffer poles and the injection edge add
        a lag of 10 ns or more that the loop never sees.
@@ -56,7 +56,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        csa rise is held to 10 ns at ss_cold and the lag spread has its own budget line.
      - csa_loop prints rise_ns at all five corners (row csa_rise): run, 6.1 to 8.8 ns. Channel
        bench tpeak at every corner: run, 248.1 to 258.3 ns after calibration (schematic), and
-       249.6 to 254.3 ns in the final CI run on the extracted core.
+       249.6 to 254.3 ns in the CI run on the extracted core before D1 and D4, 252.9 to 261.1 ns
+       in the final CI run after them.
    * - R4
      - At 240 uA the shaper's 26 triode cells give 240 to 390 e- alone, and the total passes
        400 e- at tt.
@@ -64,8 +65,9 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - s2d gain of 2 halves the shaper's share, most shaper current goes to the cr load and the
        biq1 input, and the shaper may take up to 400 uA.
      - Bench enc at every corner: run, 755 to 1029 e- (859 e- at tt) before ENC run 3, of
-       which about 820 e- at tt came after the csa. Final CI run on the extracted core: 668 to
-       938 e-, 780 e- at tt. Open after three recorded attempts (doc/notes/enc-shaper-noise.md).
+       which about 820 e- at tt came after the csa. CI run on the extracted core before D4: 668
+       to 938 e-, 780 e- at tt. After D4 (final CI run): 428 to 644 e-, 525 e- at tt, at
+       5.23 mW. Open after four recorded attempts (doc/notes/enc-shaper-noise.md).
    * - R5
      - Without common-mode feedback a cr node offset of about 8 mV reaches 60 mV at each biq2
        output, and a DC-coupled limiter stops toggling in 2 to 38 % of parts.
@@ -259,7 +261,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        is a 10 uA source, so the latch integrates in moderate inversion
        (doc/notes/comparator-offset.md). The preamplifier's 5 uA is the only static current added.
      - Bench chain, 20 samples at tt (``signoff sim`` and the final CI run, schematic): phase
-       error at most 0.43 degree (row chain_offset, met), and the comparator decides rightly
+       error at most 0.43 degree (row chain_offset as it then stood, met; D3 below replaced its
+       figure), and the comparator decides rightly
        0.5 degree on either side of quadrature in 20 of 20 samples (row chain_decision, met). Bench
        comparator_offset, 20 samples at tt (``signoff sim``, schematic, now ``make comparator``):
        0.58 mV (1 sigma), 1.30 mV at worst, and a kick of at most 0.016 mV at every corner.
@@ -285,7 +288,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        the channel's loaded lines 6 us after the ramp at ss_cold, and the search then ended on
        code 16.
      - Bench bias (``signoff sim``, five corners): csa line within 0.29 % from 3.0 to 3.6 V.
-       Row startup (``signoff sim``, five corners): 0.44 to 0.71 us. Channel bench (``signoff
+       Row startup (``signoff sim``, five corners): 0.44 to 0.71 us on the former bench; on the
+       bench of D2, final CI run: 6.45 to 9.87 us. Channel bench (``signoff
        sim``, schematic), output baseline 5 us after a 100 mV supply step toward mid-range:
        5.2 mV at tt, 2.3 mV at ff_cold, 5.3 mV at ff_hot, -27 mV at ss_cold and -140 mV at
        ss_hot; 4.6, 2.0, 4.6, -24.7 and -124.4 mV in the final CI run on the extracted core. The step moves the csa input's level against the 5 pF detector, about 500 fC
@@ -304,3 +308,69 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - Block benches on the real bias cell with the channel's levels and loads, the shaper
        judged on both sides in the channel decks, and the cosim bench on code 22.
      - The benches themselves: benches/fsm_cosim.sp lands on code 22 at tt (run).
+
+Review of the corners and the drawn core
+----------------------------------------
+
+A third review read the corner-complete circuit, its benches and the drawn core, and measured the
+banks of the extracted core and the noise and power maps of the channel. It found D1 to D4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run, status
+   * - D1
+     - An off bank plate's own wiring (48 to 58 fF a plate, 17 fF between the bit-4 and bit-3
+       plates) sat in series with its units, so at the bit-3 and bit-4 carries of the drawn
+       biq2 one step was twice the mean, the half unit was worth 0.15 of a step, and the channel
+       peaked 7.0 ns apart either side of code 16 at tt.
+     - C
+     - Every plate of a bank lies in one column with its switch beside it, with short plate
+       tabs and wider row pitch at the plates' ends, so that a plate carries about 0.9 fF of
+       wiring a unit (doc/notes/core-layout.md). The schematic banks of cr and biq1
+       (cells/crbank.spice, cells/ibank.spice) carry the same plate wiring.
+     - Rows bit_weights and half_unit of signoff/core.toml, extracted, five corners, final CI
+       run: met, carry steps within 4.7 to 6.8 % of the local step, half unit 0.511 to 0.512 of
+       a step (0.15 before). The planted layout fault (a bit-4 plate joined to its bit-3 plate)
+       reads 23.9 to 31.2 % side mismatch and is caught.
+       make bit4 (doc/bit4-transition.md), tone at 2.75 MHz, quadrature just under code 16: code
+       15 and 258.0 ns at 2.72 MHz, against 259.4 ns at code 16 with the nominal tone (channel
+       bench, tt, extracted core), 0.5 % apart.
+   * - D2
+     - The start-up row timed the csa line of a bias cell loaded by one transconductor and five
+       diodes.
+     - B
+     - benches/startup.sp times vcm, vtune, vbank, vp, vn, the five ib lines and the blocks'
+       currents of the analog top with hold high, after ramps of 1 ms and 1 us, from the end of
+       the ramp (doc/notes/startup-bench.md).
+     - Row startup, extracted core, five corners (ss_cold is ss devices on 3.0 V at -40 C),
+       final CI run: met, 6.45 us at ff_cold to 9.87 us at ss_hot (vtune on the 1 us ramp). Timed from 90 % of the supply the 1 ms ramp reads 22.9 us at ss_cold and
+       38.0 us at ss_hot, because vcm and vtune follow the supply up to 2.87 V; open in
+       signoff/pending (startup_from_90).
+   * - D3
+     - The chain figure was the detector's zero crossing, without the comparator, and judged the
+       worst of 20 samples, about two sigma.
+     - C
+     - benches/chain.sp steps the source phase in 0.02 degree steps up and down through
+       quadrature and takes the mean of the two phases where the strobed decision flips.
+     - Row chain_offset, statistic 3sigma of 20 samples at tt, final CI run: mean -0.040 deg,
+       sigma 0.226 deg, mean plus three sigma 0.638 deg, not met and open in signoff/pending;
+       the detector path carries about 78 % of the variance, the comparator 0.080 deg (1
+       sigma). Row chain_decision: right in 20 of 20.
+   * - D4
+     - ENC 780 e- at tt and 938 e- at ss_cold with 2.3 mW of the budget unspent; the A_V loop
+       carried 39 % of the noise of cr and biq1.
+     - A
+     - The A_V loop is built of units, one for every 0.15 square of input, at 4.5 uA each
+       (doc/notes/av-loop-noise.md). cr is scaled three times in impedance, biq1 twice, the
+       s2d followers three times; the vtune follower is eight times wider
+       (doc/notes/servo-follower-current.md).
+     - Enc bench, extracted core, with shares by block and role, final CI run: 525 e- at tt, 547
+       at ss_cold, 644 at ss_hot, 428 at ff_cold and 510 at ff_hot; the A_V loops carry 4.9 %
+       of the noise power at tt. Power 5.23 mW at tt (channel bench). Still above 400 e-; the analysis of what it would take is in
+       doc/notes/enc-shaper-noise.md, and the row is open in signoff/pending.

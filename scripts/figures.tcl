@@ -1,3 +1,5 @@
+package require csv
+
 namespace eval figures {}
 
 # rows of a signoff values.csv (row,where,value,unit,netlist) as a dict of row name to
@@ -16,7 +18,7 @@ proc figures::read_values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "figures: $path line $number has [llength $fields] fields, not 5"
         }

@@ -41,6 +41,11 @@ test figures-table {a row's line names both extremes and counts its runs} -body 
     lindex [split [figures::table [figures::read_values $path]] \n] 2
 } -result {| gain | 17.38 (ss_hot) | 20.2 | 23.26 (ff_cold) | mV/fC | 3 |}
 
+test figures-quoted {a quoted where with a comma, as a statistic row writes it, stays one field} -body {
+    set path [write_case values.csv "${header}chain_offset,\"tt, 3sigma of 20 samples\",-0.72,deg,schematic\nchain_offset,\"tt, 3sigma of 20 samples\",0.64,deg,schematic\n"]
+    figures::read_values $path
+} -result {chain_offset {deg schematic {{tt, 3sigma of 20 samples} -0.72 {tt, 3sigma of 20 samples} 0.64}}}
+
 test figures-missing {a missing file fails} -body {
     figures::read_values [file join $::casedir none.csv]
 } -returnCodes error -match glob -result {figures: no values at *}

@@ -20,12 +20,13 @@ is used.
 
 The tone runs at 2.72 MHz (top/tone.spice), the frequency at which biq2 of the schematic channel
 at tt is in quadrature between codes 13.5 and 14.5. With the extracted core the calibration at
-tt ends on code 11, and the channel peaks within 1 % of 250 ns there.
+tt ends on code 16, and the channel peaks at 259.4 ns there, 3.7 % long, within the 5 % row.
 
 ## Results
 
-Every figure below comes from the final `signoff run` of .ci/run on a clean clone (45 minutes on
-8 cores, against the 30 minutes that CI aims at), over the five corners of the limits file: signoff/vilcor.toml simulates the extracted
+Every figure below comes from the final `signoff run` of .ci/run on a clean clone (59 minutes on
+8 cores, against the 30 minutes that CI aims at; the chain bench's 20 samples take about 6.5
+minutes each), over the five corners of the limits file: signoff/vilcor.toml simulates the extracted
 core (biq2_p, biq2_n, their banks, the summer and the replica summer) with the schematics of the
 other blocks and their estimated wire loads, and signoff/core.toml judges the drawn core alone.
 The first sixteen rows are the specification's, the rest the project's own. The ENC is an
@@ -33,44 +34,48 @@ estimate from .noise. Rows marked as mismatch runs hold over 20 fixed-seed sampl
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| ENC, 5 pF and 1 nA, extracted core | 400 e- max | 780 e- | 938 e- at ss_cold (not met) | enc |
-| peaking time after calibration, extracted core | 237.5 to 262.5 ns | 251.8 ns | 249.6 ns at ff_cold, 254.3 ns at ss_hot | channel |
+| ENC, 5 pF and 1 nA, extracted core | 400 e- max | 525 e- | 644 e- at ss_hot (not met) | enc |
+| peaking time after calibration, extracted core | 237.5 to 262.5 ns | 259.4 ns | 252.9 ns at ff_cold, 261.1 ns at ss_hot | channel |
 | calibration time after reset release | 50 us max | 42.5 us | 42.5 us at every corner | channel |
-| nonlinearity, 0 to 50 fC | 1 % max | 0.44 % | 0.67 % at ff_hot | channel |
-| tone residue, 50 mV tone, 20 mismatch samples, extracted core | 2 mV max | 1.45 mV | mismatch run at tt | residue |
-| power, both supplies | 6 mW max at tt | 3.70 mW | | channel |
-| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 20.20 mV/fC | 17.38 at ss_hot, 23.26 at ff_cold | channel |
+| nonlinearity, 0 to 50 fC | 1 % max | 0.36 % | 0.59 % at ff_hot | channel |
+| tone residue, 50 mV tone, 20 mismatch samples, extracted core | 2 mV max | 1.05 mV | mismatch run at tt | residue |
+| power, both supplies | 6 mW max at tt | 5.23 mW | | channel |
+| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 20.47 mV/fC | 17.56 at ss_hot, 23.23 at ff_cold | channel |
 | csa loop phase margin, 5 pF | 60 deg min | 71.3 deg | 70.4 deg at ss_cold | csa_loop |
-| A_V loop phase margin | 45 deg min | 61.7 deg | 54.3 deg at ss_cold | gm_loop |
-| bias start-up after the supply ramp | 10 us max | 0.45 us | 0.71 us at ss_hot | startup |
-| model peaking time against transistors, extracted core | 3 % max | 0.31 % | 0.51 % at ff_cold | model |
+| A_V loop phase margin | 45 deg min | 83.0 deg | 82.6 deg at ff_cold | gm_loop |
+| bias start-up after the supply ramp, analog top loaded, 1 us and 1 ms ramps | 10 us max | 7.95 us | 9.87 us at ss_hot | startup |
+| model peaking time against transistors, extracted core | 3 % max | 0.29 % | 0.50 % at ff_cold | model |
 | logic bench failures | 0 max | 0 of 208 checks | | logic |
 | outputs unknown after reset | 0 max | 0 in 1859 samples | | logic |
 | setup slack, slow and fast, 5 % derate | 0 ns min | 49.05 ns | | flow |
 | hold slack, slow and fast, 5 % derate | 0 ns min | 0.104 ns | | flow |
 | routing violations | 0 max | 0 | | flow |
-| calibrated code (design review R2) | 2 to 29 | 11 | 3 at ss_hot, 23 at ff_cold | channel |
-| csa 10 to 90 % rise | 10 ns max | 7.43 ns | 8.21 ns at ss_hot | csa_loop |
-| nominal tone at the shaper outputs, extracted core | 0.5 mV max | 0.097 mV | 0.166 mV at ff_cold | tone |
-| V_DS spread over one shaper side | 1 % max | 0.011 % | 0.060 % at ff_hot | gm_loop |
-| lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.56 V | 0.36 V at ff_hot | channel |
-| g_m servo loop phase margin, extracted core | 45 deg min | 104.8 deg | 94.3 deg at ff_cold | servo_loop |
-| detector systematic offset | 0.7 deg max | 0.041 deg | 0.074 deg at ss_hot | phase_det |
-| calibration chain phase error, 20 mismatch samples | 0.5 deg max | 0.43 deg | mismatch run at tt | chain |
+| calibrated code (design review R2) | 2 to 29 | 16 | 7 at ss_hot, 27 at ff_cold | channel |
+| csa 10 to 90 % rise | 10 ns max | 7.44 ns | 8.17 ns at ss_hot | csa_loop |
+| nominal tone at the shaper outputs, extracted core | 0.5 mV max | 0.192 mV | 0.234 mV at ff_cold | tone |
+| V_DS spread over one shaper side | 1 % max | 0.079 % | 0.242 % at ss_cold | gm_loop |
+| lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.53 V | 0.46 V at ff_hot | channel |
+| g_m servo loop phase margin, extracted core | 45 deg min | 105.6 deg | 93.6 deg at ss_cold | servo_loop |
+| detector systematic offset | 0.7 deg max | 0.052 deg | 0.080 deg at ss_hot | phase_det |
+| calibration chain, flip of the strobed decision, mean plus three sigma of 20 mismatch samples | 0.5 deg max | 0.638 deg (not met) | mismatch run at tt | chain |
 | comparator decision 0.5 deg either side of quadrature, 20 mismatch samples | right in every sample | right in 20 of 20 | mismatch run at tt | chain |
-| buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 60.5 dB | mismatch run at tt | buffer |
+| buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 60.6 dB | mismatch run at tt | buffer |
 | buffer differential gain | 0.98 to 1.02 | 1.0014 | 1.0029 at ss_cold | buffer |
 | buffer phase margin, 1 pF | 60 deg min | 71.5 deg | 65.0 deg at ff_hot | buffer |
 | level shifter static current | 10000 pA max | 3.6 pA | 561 pA at ff_hot | level_up |
 
 The channel bench also prints, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the common-mode tone
-at the biq2 outputs after calibration (24.0, 24.7, 25.5, 22.9 and 23.0 mV), and the output
-baseline 5 us after a 100 mV supply step toward mid-range (4.6, -24.7, -124.4, 2.0 and 4.6 mV).
+at the biq2 outputs after calibration (23.4, 24.0, 24.8, 22.4 and 23.1 mV), and the output
+baseline 5 us after a 100 mV supply step toward mid-range (4.9, -26.1, -132.4, 2.1 and 4.8 mV).
 The drawn core alone (signoff/core.toml, extracted) keeps biq2 within 45 degrees of quadrature
-at code 14 (-107.2 degrees at ss_hot) and its two sides' tone transfers within 0.21 %; its planted
-layout fault (one side's bit-4 units on the bit-3 plate track) reads 19.9 to 25.8 % and is caught. The core
-covers 151959 um2. The sweeps outside CI are recorded in doc/crossings.md, doc/mismatch.md and
-doc/recal.md; the comparator's own offset over 20 samples (0.58 mV, 1 sigma, schematic) is in
+at code 14 (-101.4 degrees at ss_hot), its two sides' tone transfers within 0.34 %, every carry
+step of bits 1 to 4 within 6.8 % of the local step and its half unit at 0.51 of a step; its
+planted layout fault (one side's bit-4 plate joined to its bit-3 plate) reads 23.9 to 31.2 % and
+is caught. The core covers 160810 um2. With the tone moved so that quadrature falls just under
+code 16 the channel peaks within 0.5 % of its peaking time on code 16 (make bit4,
+doc/bit4-transition.md). The sweeps outside CI are recorded in doc/crossings.md, doc/mismatch.md
+and doc/recal.md, from the circuits before the noise and bank changes of this round; the
+comparator's own offset over 20 samples (0.58 mV, 1 sigma, schematic) is in
 doc/notes/comparator-offset.md.
 
 In the same run signoff/vilcor.toml catches its three planted faults: the csa's compensation
@@ -102,6 +107,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make test` | builds the logic, runs the tcltest and Icarus tests and `signoff run` on every configuration (this is what .ci/run calls) |
 | `make crossings` | runs the block benches at the crossings of the supply, temperature and passive ranges, outside CI, and writes doc/crossings.md |
 | `make mismatch` | runs the whole channel on a few fixed-seed mismatch samples, outside CI, and writes doc/mismatch.md and doc/recal.md |
+| `make bit4` | runs the channel at tt with the tone at 2.75 MHz, so that quadrature falls just under code 16, outside CI, and writes doc/bit4-transition.md |
 | `make comparator` | runs the comparator's offset over 20 fixed-seed samples and its kick at every corner, outside CI, and writes doc/comparator.md |
 
 ## Files

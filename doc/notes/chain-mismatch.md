@@ -61,3 +61,25 @@ The comparator comes last in the deck, so its devices do not move the mismatch d
 summers and the detector. With the old comparator, the copy of sample 7 gives the same summer
 outputs at the operating point to five digits. The comparator's own draws differ from those of the
 same sample number on its offset bench.
+
+## The decision's flip point
+
+The figure above was the detector's zero crossing between two phases and left the comparator
+out. benches/chain.sp now steps the source phase in 0.02 degree steps, one tone period each, from
+89.14 to 90.86 degrees and back, strobes the comparator once a step, and takes the mean of the
+phases where the decision flips on the way up and on the way down, so that the detector's lag
+(about 0.14 degree at that ramp) cancels. The row chain_offset judges the mean plus and minus
+three sigma of 20 samples (figure flip_deg). The bench also prints the detector's own zero
+crossing (zero_deg) and the comparator's part (comparator_deg).
+
+| chain bench, tt, 20 samples, extracted core | Mean | Sigma | Mean + 3 sigma |
+|---|---|---|---|
+| flip of the decision (deg) | -0.040 | 0.226 | 0.638 |
+| detector zero crossing (deg) | -0.052 | 0.200 | 0.548 |
+| comparator, flip less zero (deg) | 0.012 | 0.080 | |
+
+The row is missed. The detector path carries about 78 % of the variance and misses the row on
+its own. Two operating-point failures met on the way (sample 9 found no operating point, and
+with a 1 Tohm shunt sample 13 stopped on a time step too small while the latch regenerated) are
+avoided by a 100 Tohm shunt on every node, which moves the flips by less than 0.0001 degree.
+A sample takes about 6.5 minutes on one core.

@@ -124,6 +124,19 @@ The carry is judged against the local step because biq2's phase steps shrink alo
 
 Attempts 1 to 3 come from `signoff sim signoff/core.toml core --corner tt`, and attempt 3 is the final layout. The half unit stays between 0.51 and 0.54 steps in every attempt and at every corner.
 
+## Peaking time on the redrawn core
+
+The channel on the redrawn core peaks at 259.4 ns at tt on code 16, 3.7 % long, and at 252.9 to
+261.1 ns over the corners (final CI run, extracted core), against 249.6 to 254.3 ns before. Two
+schematic runs of the channel at tt with biq2's banks at 26 fixed units, that is without any
+drawn wiring, split the shift: without plate wiring in any bank the channel peaked at 251.6 ns,
+and with the plate wiring in cr and biq1 (cells/crbank.spice, cells/ibank.spice) at 255.4 ns, both
+on code 16 (`signoff sim ... channel --corner tt --schematic` on a copy with that change). The
+drawn core then adds about 4 ns. Its known departures are the side coupling, which puts biq2's
+differential pole 2.3 % below the one the tone calibrates, and the a node's 0.9 unit of wiring
+beyond its allowance; which of them gives the 4 ns was not run. Neither is mended yet, and the
+row keeps 1.4 ns at ss_hot.
+
 ## Failures met and their fixes
 
 ### Resistors without implant marks

@@ -24,7 +24,7 @@ in cr, biq1 and biq2, led by the A_V devices, their 2 uA sinks and the PMOS sour
 | 1 | first transconductors, 4 um inputs, V_DS 0.22 V | 1326 e- |
 | 2 | 8 um inputs, so the servo doubles V_DS to 0.45 V: the triode term and the A_V gain halve | 871 e- |
 | 3 | s2d gain 1.95 to 2.45, biq1 input DC gain 2.55 to 1.86, cr bank off plates held at vbank | 742 e- (886 e- at ss_hot) |
-| 4 | A_V loop in units, cr at three and biq1 at twice the unit impedance, s2d followers three times | 525 e- (extracted core) |
+| 4 | A_V loop in units, cr at three and biq1 at twice the unit impedance, s2d followers three times | 525 e- (extracted core; 547 at ss_cold, 644 at ss_hot) |
 
 Run 3 is commit 8038283. Its parent, with the csa output follower already in, gave 808 e- at tt
 on the same bench, so run 3 takes 66 e- off. The ss_hot figure of the parent was not rerun.
@@ -142,6 +142,21 @@ which buys about 4 e- for about 80 uA, and it is the drawn core.
 At run 4 the stages' ENC squared per microampere are about 200 e-^2/uA for biq1, biq2, the s2d
 and the csa's input, and 160 for cr with its followers, so the rule is met and the next
 microampere buys about as much anywhere.
+
+Run 4 at the five corners, final CI run, extracted core (e- rms):
+
+| Line | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| calibrated code | 16 | 10 | 8 | 27 | 25 |
+| csa input device | 242 | 205 | 284 | 200 | 273 |
+| rest of the csa | 143 | 122 | 158 | 129 | 164 |
+| leakage shot noise | 34 | 34 | 34 | 34 | 35 |
+| everything after the csa | 442 | 491 | 555 | 354 | 397 |
+| total | 525 | 547 | 644 | 428 | 510 |
+| A_V loops, share of the noise power | 4.9 % | 9.4 % | 3.6 % | 7.8 % | 2.6 % |
+
+At ss_cold the A_V loops carry 9.4 % of all the noise power, about 14 % of the shaper cells'
+own, above the tenth they keep at tt; the cause was not run down.
 
 ## What 400 e- would take
 

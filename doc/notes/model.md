@@ -11,12 +11,13 @@ the model's peaking time with the transistor channel's at the same code.
 |---|---|
 | csa | charge gain gain_q (V/C), one feedback pole tau_f, two equal rise poles tau_r, and a second-order compression of the output |
 | s2d | gains s2d_p and s2d_n, one pole on each side |
-| cr | the bank C0 + code Cu + half Cu/2 in series into a 1/g_m load of ratio r_cr |
+| cr | the bank k (C0 + code Cu + half Cu/2) in series into a 1/g_m load of ratio r_cr |
 | biq1, biq2 | three cells a side (input with loss and feedback, integrator, inverter), each a sum of w/l ratios times the unit transconductance gu, with the cell's current one pole (lag) behind its inputs, into the node's bank and its own parasitic capacitance and conductance |
 | buffer | differential gain and one pole |
 
-Every bank takes the same code and half unit. The w/l ratios and the fixed unit counts (26 in
-cr and biq1, 16 in biq2, whose drawn wiring stands for the other 10) are read from the netlist
+Every bank takes the same code and half unit. A bank of scale k (3 in cr, 2 in biq1, 1 in biq2)
+holds k times every unit. The w/l ratios, the fixed unit counts (26 in cr and biq1, 16 in biq2,
+whose drawn wiring stands for the other 10) and the scales are read from the netlist
 that signoff gives the bench, and the bench stops if the wiring differs from what the model assumes.
 
 ## Parameters from the transistors
