@@ -11,7 +11,7 @@ xm2 x in2 vss vss sg13_hv_nmos w={w2} l={l2} ng={ceil(w2/0.6u-0.001)}
 
 * regulated cascode
 xm3 out gate x vss sg13_hv_nmos w={32u*(w1/l1+w2/l2)} l=0.5u ng={ceil(8*(w1/l1+w2/l2)-0.001)}  $ near weak inversion, high g_m keeps x quiet against the triode conductance
-xm4 drive x vtune vtune sg13_hv_pmos w={av*36u} l=1u ng={av*6}  $ A_V, 4.5 uA a unit near weak inversion, so that its noise at x is a twentieth of the cell's
+xm4 drive x vtune vtune sg13_hv_pmos w={av*36u} l=1u ng={av*6}  $ A_V, about 4.3 uA a unit near weak inversion, so that its noise at x is a twentieth of the cell's
 xm5 drive vn vss vss sg13_hv_nmos w={av*4.5u} l=4u ng={av}  $ 5.7 uA a unit, A_V's current and the shift current
 xc_drive drive vss cap_cmim w=12u l={av*12u}  $ sets the A_V loop crossover below the pole at x
 

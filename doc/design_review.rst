@@ -366,7 +366,7 @@ banks of the extracted core and the noise and power maps of the channel. It foun
      - ENC 780 e- at tt and 938 e- at ss_cold with 2.3 mW of the budget unspent; the A_V loop
        carried 39 % of the noise of cr and biq1.
      - A
-     - The A_V loop is built of units, one for every 0.15 square of input, at 4.5 uA each
+     - The A_V loop is built of units, one for every 0.15 square of input, at 5.7 uA each (A_V about 4.3 uA)
        (doc/notes/av-loop-noise.md). cr is scaled three times in impedance, biq1 twice, the
        s2d followers three times; the vtune follower is eight times wider
        (doc/notes/servo-follower-current.md).

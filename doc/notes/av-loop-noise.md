@@ -20,7 +20,7 @@ of the gm_loop bench's circuit at tt (schematic).
 
 The loop is now built of av units, one for every 0.15 square of input (rounded up above a
 quarter), so that its noise per unit of triode conductance is the same in every cell and stays
-so when a stage is scaled. A unit has A_V 36u/1u in six fingers at 4.5 uA (g_m 64 uS, near weak
+so when a stage is scaled. A unit has A_V 36u/1u in six fingers at about 4.3 uA (g_m 64 uS, near weak
 inversion), a 4.5u/4u sink of 5.7 uA and a 1.4 uA shift source. A capacitor across the shift
 resistor takes the shift source's noise at high frequency to the drive node, where the loop
 suppresses it; without it the shift source alone was 9 % of biq2's integrator, whose output is
