@@ -1,7 +1,9 @@
 output buffer: differential gain, cmrr at the tone, bandwidth, loop phase margin, linearity, settling, supply
 .option method=gear reltol=1e-4
 * side offsets put one input at vcm-0.62 V and the other at vcm+0.62 V on the largest level
-.param ofsp=0.12 ofsn=-0.12 tone=0.025 ftone=2.72meg
+.include $ROOT/top/tone.spice
+.param ofsp=0.12 ofsn=-0.12 tone=0.025
+.csparam ftone={ftone}
 * ac switches: common-mode drive, differential drive
 .param cmac=0 dmac=0
 
@@ -67,12 +69,12 @@ reset
 ac dec 40 10k 1g
 let acm = (v(outp)-v(outn))/((v(inp)+v(inn))/2)
 let acm_db_vec = db(acm)
-meas ac acm_db find acm_db_vec at=2.72meg
+meas ac acm_db find acm_db_vec at=$&ftone
 set acm_db_keep = "$&acm_db"
 * input capacitance under a common-mode drive: the 70 kohm current less the 300 fF current
 let yin_cm = ((v(srcp)-v(inp))/70k - j(2*pi*frequency*300f)*v(inp))/v(inp)
 let cin_cm_vec = imag(yin_cm)/(2*pi*frequency)*1e15
-meas ac cin_cm_ff find cin_cm_vec at=2.72meg
+meas ac cin_cm_ff find cin_cm_vec at=$&ftone
 
 * differential drive: gain, bandwidth, gain at the tone
 alterparam cmac=0
@@ -86,13 +88,13 @@ meas ac gain_diff find adm_mag at=100k
 let bw_level = gain_diff/sqrt(2)
 meas ac bw_hz when adm_mag=$&bw_level fall=1
 let bw_mhz = bw_hz/1e6
-meas ac adm_db find adm_db_vec at=2.72meg
+meas ac adm_db find adm_db_vec at=$&ftone
 meas ac peak_gain max adm_mag
 let peaking_db = db(peak_gain/gain_diff)
 let cmrr_db = adm_db - $acm_db_keep
 let yin_dm = ((v(srcp)-v(inp))/70k - j(2*pi*frequency*300f)*v(inp))/v(inp)
 let cin_dm_vec = imag(yin_dm)/(2*pi*frequency)*1e15
-meas ac cin_dm_ff find cin_dm_vec at=2.72meg
+meas ac cin_dm_ff find cin_dm_vec at=$&ftone
 print gain_diff bw_mhz peaking_db cmrr_db
 
 * loop gain of each side from its closed-loop gain: a unity-gain follower has
@@ -113,7 +115,7 @@ meas ac fu_n when loop_n_db=0 fall=1
 meas ac ph_p find loop_p_ph at=fu_p
 meas ac ph_n find loop_n_ph at=fu_n
 meas ac loop_dc_db find loop_p_db at=10k
-meas ac loop_tone_db find loop_p_db at=2.72meg
+meas ac loop_tone_db find loop_p_db at=$&ftone
 let pm_p_deg = 180 + ph_p
 let pm_n_deg = 180 + ph_n
 let pm_deg = pm_p_deg
@@ -127,7 +129,7 @@ print pm_deg pm_p_deg pm_n_deg fu_mhz loop_dc_db loop_tone_db
 alterparam dmac=0
 reset
 tran 1n 14.5u 0 1n
-let w = 1/2.72meg*2
+let w = 1/$&ftone*2
 meas tran y0 avg v(od) from=0.2u to=0.9407u
 meas tran x0 avg v(id) from=0.2u to=0.9407u
 meas tran y1 avg v(od) from=1.7493u to=2.49u

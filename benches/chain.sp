@@ -1,5 +1,5 @@
 Calibration chain under mismatch: summer, replica, detector and comparator, phase at which the decision flips
-.param ftone=2.72meg
+.include $ROOT/top/tone.spice
 .param tone=50m amplitude=22m
 
 * phase staircase, 0.86 degree either side of quadrature, up and back down

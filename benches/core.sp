@@ -1,5 +1,6 @@
 Vilcor core alone: biq2 phase and tone levels at the tone frequency, code 14 with the half unit, and biq2's phase over every code
 .include $ROOT/top/tone.spice
+.csparam ftone={ftone}
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/gm.spice
 .include $ROOT/cells/tone_in.spice
@@ -68,7 +69,7 @@ cdetn detn 0 20f
 * Should Newton fail, this transient fallback ramps the supplies over 20 us in 10 ns steps and
 * runs to 100 us, long enough for the bias filters to settle.
 optran 1 1 1 10n 100u 20u
-ac lin 1 2.72meg 2.72meg
+ac lin 1 $&ftone $&ftone
 * biq2's own phase from its tone input; quadrature at the calibrated code
 let biq2_phase_deg = 57.29578*ph(v(outp)/v(toneac))
 let biq2n_phase_deg = 57.29578*ph(v(outn)/v(toneac))
@@ -101,7 +102,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
       alter @vb{$bit}n[dc] = $high
     end
   end
-  ac lin 1 2.72meg 2.72meg
+  ac lin 1 $&ftone $&ftone
   let phase = 57.29578*ph(v(outp)/v(toneac))
   let {$codes}.phases[$code] = phase
   echo code $code phase $&phase deg

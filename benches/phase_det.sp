@@ -1,5 +1,6 @@
 Phase detector: systematic offset from summer and replica inputs to the filtered output, real bias
-.param ftone=2.72meg period={1/ftone}
+.include $ROOT/top/tone.spice
+.param period={1/ftone}
 .param settle=6u window={6*period} stop={settle+window+10n}
 .csparam ftone={ftone} settle={settle} window={window} stop={stop}
 .param tone=50m

@@ -1,6 +1,7 @@
 Nominal tone at the shaper outputs and on the shared lines, 50 mV tone, code 14 with the half unit, the calibrated code at tt
 .include $ROOT/top/analog.spice
 .include $ROOT/top/tone.spice
+.csparam ftone={ftone}
 * floating bank plates stall the operating point; 1 Tohm to ground settles it
 .option rshunt=1e12
 
@@ -45,7 +46,7 @@ op
 let shaper_rest_mv = 1000*(v(xdut.shp) - v(xdut.vcm))
 let shaper_offset_mv = 1000*(v(xdut.shp) - v(xdut.shn))
 print shaper_rest_mv shaper_offset_mv
-ac lin 1 2.72meg 2.72meg
+ac lin 1 $&ftone $&ftone
 let tone_diff_mv = 1000*mag(v(xdut.shp)-v(xdut.shn))
 let tone_out_diff_mv = 1000*mag(v(outp)-v(outn))
 let tone_shaper_mv = 1000*mag(v(xdut.shp))

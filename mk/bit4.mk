@@ -1,8 +1,8 @@
 # channel at tt with the tone raised so that the drawn core's quadrature falls just under code 16,
 # where the search crosses the bit-4 transition; outside CI, its record in doc/
-# At 2.72 MHz the enc bench's trials on the extracted core put quadrature at code 16.4 (89.3
-# degrees at 16, 91.1 at 17), and 1.2 % more tone moves it down by about half a step.
-BIT4_TONE ?= 2.75e6
+# At 2.85 MHz the quadrature bench puts the extracted core's quadrature at code 13.6 and at
+# 2.72 MHz at 16.4, so 2.745 MHz puts it near 15.9.
+BIT4_TONE ?= 2.745e6
 BIT4_RUN := $(BUILD)/bit4
 
 .PHONY: bit4

@@ -1,5 +1,7 @@
-CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_bcs,ff_wcs
+CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot
 CROSSING_BENCHES := csa_loop gm_loop servo_loop buffer startup tone chain level_up
+PASSIVE_CORNERS := ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot
+PASSIVE_BENCHES := quadrature channel
 MISMATCH_SAMPLES ?= 2
 
 .PHONY: crossings mismatch comparator
@@ -8,6 +10,8 @@ MISMATCH_SAMPLES ?= 2
 crossings: logic
 	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1 || true
 	tclsh scripts/crossings.tcl $(BUILD)/crossings $(BUILD)/crossings.log crossings > $(BUILD)/crossings.md
+	$(SIGNOFF) sim sweeps/crossings.toml $(PASSIVE_BENCHES) --corner $(PASSIVE_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/passives > $(BUILD)/passives.log 2>&1 || true
+	tclsh scripts/crossings.tcl $(BUILD)/passives $(BUILD)/passives.log passives >> $(BUILD)/crossings.md
 	cp $(BUILD)/crossings.md doc/crossings.md
 
 # whole-channel mismatch runs with few samples; outside CI

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] figures.tcl]
 
 namespace eval bit4 {
-    variable nominal_hz 2.72e6
+    variable nominal_hz 2.85e6
     variable target_ns 250.0
 }
 
@@ -34,14 +34,14 @@ proc bit4::record {values_path tone_hz run output} {
     set lines [list "# Peaking time at the bit-4 transition" "" \
         "The channel bench ran at tt with the tone moved to [format %.4g [expr {$tone_hz / 1e6}]] MHz, so that the drawn core's" \
         "quadrature falls just under code 16 with the half unit off, where a search crosses the bit-4" \
-        "transition. The peaking time scaled by the tone's ratio to 2.72 MHz is what a part at the" \
+        "transition. The peaking time scaled by the tone's ratio to [format %.4g [expr {$::bit4::nominal_hz / 1e6}]] MHz is what a part at the" \
         "nominal tone would have with its quadrature at that point of its banks. Written by" \
         "scripts/bit4.tcl (make bit4) from $run, the extracted core." "" \
         "| Figure | Value |" "|---|---|" \
         "| tone (MHz) | [format %.4g [expr {$tone_hz / 1e6}]] |" \
         "| code | [dict get $figures code] |" \
         "| peaking time (ns) | [format %.1f [dict get $figures tpeak_ns]] |" \
-        "| peaking time at 2.72 MHz (ns) | [format %.1f [dict get $figures scaled_ns]] |" \
+        "| peaking time at [format %.4g [expr {$::bit4::nominal_hz / 1e6}]] MHz (ns) | [format %.1f [dict get $figures scaled_ns]] |" \
         "| error against 250 ns (%) | [format %.2f [dict get $figures error_pct]] |"]
     set stream [open $output w]
     puts $stream [join $lines \n]

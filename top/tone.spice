@@ -1,1 +1,1 @@
-.param ftone=2.72meg
+.param ftone=2.85meg

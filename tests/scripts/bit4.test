@@ -6,13 +6,13 @@ proc channel_values {tpeak code} {
     dict create tpeak [list ns schematic [list tt $tpeak]] code_range [list {} schematic [list tt $code]]
 }
 
-test scaled-known {260 ns at 2.6 MHz is 248.5 ns at 2.72 MHz, 0.59 % short} -body {
+test scaled-known {260 ns at 2.6 MHz is 237.2 ns at 2.85 MHz, 5.12 % short} -body {
     set figures [bit4::figures [channel_values 260.0 15] 2.6e6]
     list [dict get $figures code] [format %.1f [dict get $figures scaled_ns]] [format %.2f [dict get $figures error_pct]]
-} -result {15 248.5 -0.59}
+} -result {15 237.2 -5.12}
 
 test scaled-direction {a higher tone than nominal lengthens the scaled time} -body {
-    format %.1f [dict get [bit4::figures [channel_values 250.0 16] 2.992e6] scaled_ns]
+    format %.1f [dict get [bit4::figures [channel_values 250.0 16] 3.135e6] scaled_ns]
 } -result 275.0
 
 test no-tpeak {a run without a peaking time fails} -body {

@@ -62,6 +62,11 @@ test crossings-comparator-heading {the comparator report names its make target} 
     regexp {make comparator} [crossings::report $folder $quiet comparator]
 } -result 1
 
+test crossings-passives-section {the passives report is a section of the crossings record, with its corners} -body {
+    set text [crossings::report $folder $quiet passives]
+    list [string match "\n## *" $text] [regexp {ss_bcs_cold and ff_wcs_hot} $text] [regexp {make crossings} $text]
+} -result {1 1 0}
+
 test crossings-hung-run {a run that did not finish is listed} -body {
     table {"| pm | at least 60 |  | deg |  |  |  | not measured |"}
     set text [crossings::report $folder $hung]
