@@ -374,3 +374,8 @@ banks of the extracted core and the noise and power maps of the channel. It foun
        at ss_cold, 644 at ss_hot, 428 at ff_cold and 510 at ff_hot; the A_V loops carry 4.9 %
        of the noise power at tt. Power 5.23 mW at tt (channel bench). Still above 400 e-; the analysis of what it would take is in
        doc/notes/enc-shaper-noise.md, and the row is open in signoff/pending.
+   * - D5
+     - ss devices, best-case passives, -40 C: quadrature at code 32.4, past the bank.
+     - A
+     - Tone at 2.85 MHz; buffer mirrors lifted (doc/notes/bank-centre.md).
+     - Row quadrature_code, CI; make crossings: 3.98 to 28.66, crossing_swing open.

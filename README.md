@@ -18,9 +18,10 @@ is used.
                           comparator --> cal_fsm --> code, half --> ten banks
 ```
 
-The tone runs at 2.72 MHz (top/tone.spice), the frequency at which biq2 of the schematic channel
-at tt is in quadrature between codes 13.5 and 14.5. With the extracted core the calibration at
-tt ends on code 16, and the channel peaks at 259.4 ns there, 3.7 % long, within the 5 % row.
+The tone runs at 2.85 MHz (top/tone.spice). There the drawn core's biq2 is in quadrature at code
+13.6 at tt, and at codes 3.98 to 28.66 at the crossings of the passives against the devices, so
+the bank keeps about three codes in hand at each end (quadrature bench, extracted core). The
+channel at tt calibrates on code 13 and peaks at 247.1 ns.
 
 ## Results
 
@@ -34,47 +35,49 @@ estimate from .noise. Rows marked as mismatch runs hold over 20 fixed-seed sampl
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| ENC, 5 pF and 1 nA, extracted core | 400 e- max | 525 e- | 644 e- at ss_hot (not met) | enc |
-| peaking time after calibration, extracted core | 237.5 to 262.5 ns | 259.4 ns | 252.9 ns at ff_cold, 261.1 ns at ss_hot | channel |
+| ENC, 5 pF and 1 nA, extracted core | 400 e- max | 543 e- | 662 e- at ss_hot (not met) | enc |
+| peaking time after calibration, extracted core | 237.5 to 262.5 ns | 247.1 ns | 240.1 ns at ff_cold, 250.9 ns at ss_hot | channel |
 | calibration time after reset release | 50 us max | 42.5 us | 42.5 us at every corner | channel |
-| nonlinearity, 0 to 50 fC | 1 % max | 0.36 % | 0.59 % at ff_hot | channel |
-| tone residue, 50 mV tone, 20 mismatch samples, extracted core | 2 mV max | 1.05 mV | mismatch run at tt | residue |
+| nonlinearity, 0 to 50 fC | 1 % max | 0.51 % | 0.82 % at ff_hot | channel |
+| tone residue, 50 mV tone, 20 mismatch samples, extracted core | 2 mV max | 0.92 mV | mismatch run at tt | residue |
 | power, both supplies | 6 mW max at tt | 5.23 mW | | channel |
-| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 20.47 mV/fC | 17.56 at ss_hot, 23.23 at ff_cold | channel |
+| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 20.34 mV/fC | 17.38 at ss_hot, 23.19 at ff_cold | channel |
 | csa loop phase margin, 5 pF | 60 deg min | 71.3 deg | 70.4 deg at ss_cold | csa_loop |
 | A_V loop phase margin | 45 deg min | 83.0 deg | 82.6 deg at ff_cold | gm_loop |
 | bias start-up after the supply ramp, analog top loaded, 1 us and 1 ms ramps | 10 us max | 7.95 us | 9.87 us at ss_hot | startup |
-| model peaking time against transistors, extracted core | 3 % max | 0.29 % | 0.50 % at ff_cold | model |
+| model peaking time against transistors, extracted core | 3 % max | 0.27 % | 0.48 % at ff_cold | model |
 | logic bench failures | 0 max | 0 of 208 checks | | logic |
 | outputs unknown after reset | 0 max | 0 in 1859 samples | | logic |
 | setup slack, slow and fast, 5 % derate | 0 ns min | 49.05 ns | | flow |
 | hold slack, slow and fast, 5 % derate | 0 ns min | 0.104 ns | | flow |
 | routing violations | 0 max | 0 | | flow |
-| calibrated code (design review R2) | 2 to 29 | 16 | 7 at ss_hot, 27 at ff_cold | channel |
+| calibrated code (design review R2) | 2 to 29 | 13 | 5 at ss_hot, 23 at ff_cold | channel |
+| quadrature code, .ac, half unit off | 3 to 29 | 13.59 | 6.07 at ss_hot, 23.96 at ff_cold | quadrature |
 | csa 10 to 90 % rise | 10 ns max | 7.44 ns | 8.17 ns at ss_hot | csa_loop |
-| nominal tone at the shaper outputs, extracted core | 0.5 mV max | 0.192 mV | 0.234 mV at ff_cold | tone |
+| nominal tone at the shaper outputs, extracted core | 0.5 mV max | 0.184 mV | 0.238 mV at ff_cold | tone |
 | V_DS spread over one shaper side | 1 % max | 0.079 % | 0.242 % at ss_cold | gm_loop |
-| lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.53 V | 0.46 V at ff_hot | channel |
+| lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.56 V | 0.48 V at ff_hot | channel |
 | g_m servo loop phase margin, extracted core | 45 deg min | 105.6 deg | 93.6 deg at ss_cold | servo_loop |
-| detector systematic offset | 0.7 deg max | 0.052 deg | 0.080 deg at ss_hot | phase_det |
+| detector systematic offset | 0.7 deg max | 0.042 deg | 0.063 deg at ss_hot | phase_det |
 | calibration chain, flip of the strobed decision, mean plus three sigma of 20 mismatch samples | 0.5 deg max | 0.638 deg (not met) | mismatch run at tt | chain |
 | comparator decision 0.5 deg either side of quadrature, 20 mismatch samples | right in every sample | right in 20 of 20 | mismatch run at tt | chain |
-| buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 60.6 dB | mismatch run at tt | buffer |
-| buffer differential gain | 0.98 to 1.02 | 1.0014 | 1.0029 at ss_cold | buffer |
-| buffer phase margin, 1 pF | 60 deg min | 71.5 deg | 65.0 deg at ff_hot | buffer |
+| buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 57.5 dB | mismatch run at tt | buffer |
+| buffer differential gain | 0.98 to 1.02 | 1.0000 | 1.0001 at ss_cold | buffer |
+| buffer phase margin, 1 pF | 60 deg min | 71.7 deg | 65.1 deg at ff_hot | buffer |
 | level shifter static current | 10000 pA max | 3.6 pA | 561 pA at ff_hot | level_up |
 
 The channel bench also prints, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the common-mode tone
-at the biq2 outputs after calibration (23.4, 24.0, 24.8, 22.4 and 23.1 mV), and the output
-baseline 5 us after a 100 mV supply step toward mid-range (4.9, -26.1, -132.4, 2.1 and 4.8 mV).
+at the biq2 outputs after calibration (23.8, 24.2, 25.0, 22.8 and 23.2 mV), and the output
+baseline 5 us after a 100 mV supply step toward mid-range (4.5, -24.2, -122.7, 1.9 and 4.5 mV).
 The drawn core alone (signoff/core.toml, extracted) keeps biq2 within 45 degrees of quadrature
-at code 14 (-101.4 degrees at ss_hot), its two sides' tone transfers within 0.34 %, every carry
-step of bits 1 to 4 within 6.8 % of the local step and its half unit at 0.51 of a step; its
+at code 14 (-106.2 degrees at ss_hot at 2.85 MHz), its two sides' tone transfers within 0.35 %,
+every carry step of bits 1 to 4 within 6.7 % of the local step and its half unit at 0.51 of a step; its
 planted layout fault (one side's bit-4 plate joined to its bit-3 plate) reads 23.9 to 31.2 % and
-is caught. The core covers 160810 um2. With the tone moved so that quadrature falls just under
-code 16 the channel peaks within 0.5 % of its peaking time on code 16 (make bit4,
-doc/bit4-transition.md). The sweeps outside CI are recorded in doc/crossings.md, doc/mismatch.md
-and doc/recal.md, from the circuits before the noise and bank changes of this round; the
+is caught. The core covers 160810 um2. With the tone moved to 2.745 MHz, so that quadrature falls just under
+code 16, the channel calibrates on code 15 and peaks at 247.0 ns scaled to 2.85 MHz, against
+247.1 ns on code 13 at 2.85 MHz (make bit4, doc/bit4-transition.md). The sweeps outside CI are recorded in doc/crossings.md, doc/mismatch.md
+and doc/recal.md, from earlier circuits except the section of doc/crossings.md on the crossings
+of the passives, which runs the present channel; the
 comparator's own offset over 20 samples (0.58 mV, 1 sigma, schematic) is in
 doc/notes/comparator-offset.md.
 
@@ -105,7 +108,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `make layout` | draws the core with Magic into build/layout/core.gds |
 | `make layout-picture` | renders doc/core_layout.png from that GDS |
 | `make test` | builds the logic, runs the tcltest and Icarus tests and `signoff run` on every configuration (this is what .ci/run calls) |
-| `make crossings` | runs the block benches at the crossings of the supply, temperature and passive ranges, outside CI, and writes doc/crossings.md |
+| `make crossings` | runs the block benches at the crossings of the supply, temperature and passive ranges, and the quadrature and channel benches at the four crossings of the passives, outside CI, and writes doc/crossings.md |
 | `make mismatch` | runs the whole channel on a few fixed-seed mismatch samples, outside CI, and writes doc/mismatch.md and doc/recal.md |
 | `make bit4` | runs the channel at tt with the tone at 2.75 MHz, so that quadrature falls just under code 16, outside CI, and writes doc/bit4-transition.md |
 | `make comparator` | runs the comparator's offset over 20 fixed-seed samples and its kick at every corner, outside CI, and writes doc/comparator.md |

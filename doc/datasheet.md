@@ -24,11 +24,11 @@ is used, so the filter that is tuned is the filter that shapes the signal.
 | Pin | Direction | Domain | Description |
 |---|---|---|---|
 | in | input | analog | detector electrode, electrons, 0 to 50 fC, sources the detector leakage |
-| tone | input | analog | calibration tone, 2.72 MHz, 50 mV amplitude, AC-coupled inside |
+| tone | input | analog | calibration tone, 2.85 MHz, 50 mV amplitude, AC-coupled inside |
 | outp, outn | output | analog | differential pulse, 20 mV/fC at the peak, 1 pF load per side |
 | clk | input | 1.2 V | 1 MHz calibration clock |
-| rst_n | input | 1.2 V | active-low reset; its release starts a calibration |
-| cal_req | input | 1.2 V | pulse that repeats the calibration |
+| rst_n | input | 1.2 V | active-low reset, held low until vdd and vddd are within range; its release starts a calibration |
+| cal_req | input | 1.2 V | high for at least one clk period repeats the calibration; a request during a search is ignored |
 | manual | input | 1.2 V | high loads code_in and stops searching |
 | code_in[4:0] | input | 1.2 V | code loaded while manual is high |
 | code[4:0] | output | 1.2 V | present capacitor code |
@@ -45,7 +45,12 @@ with a PMOS-input folded cascode and an output follower inside the loop. A MOS f
 discharges it with a time constant of about 1.3 us at tt and carries the detector leakage. A switch
 across the feedback capacitor is closed while the logic's hold output is high, during reset and
 every search, so no pulse reaches the shaper while the code is being decided and the csa leaves
-reset at its operating point.
+reset at its operating point. With hold low while vdd comes up the csa can settle at the supply
+rail, so rst_n is held low until both supplies are up, and a search (cal_req) follows any loss of
+vdd. When done rises and hold falls, the csa leaving reset moves the output by 32 to
+71 mV, about the height of a 2 to 3.5 fC pulse and opposite in sign, 0.24 us later, and the
+output is back within 2 mV of its baseline 3.0 to 3.6 us after done (channel bench, final sign-off
+run, extracted core, five corners). Pulses in those first microseconds are not to be counted.
 
 The converter (s2d) makes two copies of the csa step with gains of about +2.45 and -2.45. Each
 copy runs through its own side of the shaper: the differentiator cr (a banked capacitor into a
@@ -64,10 +69,12 @@ plate wiring of biq2's drawn ones.
 
 cal_fsm runs on clk at 1 MHz. Reset is asynchronous on assertion and synchronous on release.
 Two cycles after the release it tries the five bits from the MSB, eight cycles each: the bit is
-set, the detector's two-pole filter settles for seven cycles, the comparator is strobed, and the
-bit is kept or cleared. The half unit is off during the trials and on afterwards, so the result
-is the nearest code. A pulse on cal_req repeats the search and the code is held between
-searches.
+set, the detector's filter runs for seven cycles, the comparator is strobed, and the bit is kept
+or cleared. The half unit is off during the trials and on afterwards. The detector has not fully
+settled from the previous trial at the strobe, so on transistors the search can end one code
+below the nearest, as it does at ss_hot and ff_hot in the channel bench. cal_req repeats the search and the
+code is held between searches. The held code does not follow temperature or supply, so cal_req
+is pulsed after the die temperature has changed.
 
 | Event | Time after reset release (channel bench at tt, final sign-off run, extracted core) |
 |---|---|
@@ -84,7 +91,7 @@ of the next search. With manual high the code follows code_in, done is high and 
 
 | Parameter | Value |
 |---|---|
-| frequency | 2.72 MHz, at which biq2 of the schematic channel at tt is in quadrature between codes 13.5 and 14.5; with the drawn core the channel at tt ends on code 16 |
+| frequency | 2.85 MHz, at which the drawn core's biq2 is in quadrature at code 13.6 at tt and at codes 3.98 to 28.66 over the crossings of the passives against the devices (quadrature bench, extracted core); the channel at tt calibrates on code 13 |
 | amplitude | 50 mV |
 | source impedance | 1 kohm (as run in every bench) |
 | DC level | any; the tone is AC-coupled inside, with a DC return of its own |
@@ -92,7 +99,7 @@ of the next search. With manual high the code follows code_in, done is high and 
 The peaking time follows the tone frequency one for one: by the architecture's estimate a tone
 2 % high gives a peaking time about 2.4 % short at tt. The tone's frequency error therefore adds to the peaking-time error
 after calibration, whose budget without it is 4.9 % against the specification's 5 %. The 0.1 %
-of peaking time left over holds a tone within about 0.08 % of 2.72 MHz.
+of peaking time left over holds a tone within about 0.08 % of 2.85 MHz.
 
 The tone's phase detector was run with 15, 22 and 30 mV of tone at the summer and its replica,
 and with the summer's lag 85 to 95 degrees behind the replica (benches/phase_det.sp). Its
@@ -150,14 +157,14 @@ The channel bench prints these figures at each corner (same run, extracted core)
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| calibrated code | 16 | 9 | 7 | 27 | 24 |
-| peaking time, 20 fC (ns) | 259.4 | 254.4 | 261.1 | 252.9 | 255.9 |
-| gain (mV/fC) | 20.47 | 18.60 | 17.56 | 23.23 | 21.55 |
-| nonlinearity, 0 to 50 fC (% of full scale) | 0.36 | 0.38 | 0.39 | 0.50 | 0.59 |
-| 50 fC peak (mV) | 1025 | 933 | 879 | 1161 | 1075 |
-| undershoot (% of the peak) | 19.2 | 19.9 | 15.5 | 24.3 | 18.4 |
-| common-mode tone at the biq2 outputs (mV) | 23.4 | 24.0 | 24.8 | 22.4 | 23.1 |
-| output baseline 5 us after a 100 mV supply step toward mid-range (mV) | 4.9 | -26.1 | -132.4 | 2.1 | 4.8 |
+| calibrated code | 13 | 7 | 5 | 23 | 21 |
+| peaking time, 20 fC (ns) | 247.1 | 244.9 | 250.9 | 240.1 | 245.8 |
+| gain (mV/fC) | 20.34 | 18.46 | 17.38 | 23.19 | 21.47 |
+| nonlinearity, 0 to 50 fC (% of full scale), one pulse a charge with the tone on | 0.51 | 0.67 | 0.72 | 0.68 | 0.82 |
+| 50 fC peak (mV) | 1014 | 919 | 865 | 1155 | 1069 |
+| undershoot (% of the peak) | 18.9 | 19.9 | 15.6 | 23.9 | 18.1 |
+| common-mode tone at the biq2 outputs (mV) | 23.8 | 24.2 | 25.0 | 22.8 | 23.2 |
+| output baseline 5 us after a 100 mV supply step toward mid-range (mV) | 4.5 | -24.2 | -122.7 | 1.9 | 4.5 |
 | power, both supplies (mW) | 5.23 | 4.59 | 4.37 | 6.23 | 5.94 |
 | calibration time (us) | 42.5 | 42.5 | 42.5 | 42.5 | 42.5 |
 
@@ -262,15 +269,15 @@ only) with the schematics of the other blocks.
 
 | Figure, core alone, extracted | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| biq2 phase from the tone at 2.72 MHz, code 14 with the half unit (deg) | -86.2 | -97.6 | -101.4 | -69.9 | -72.1 |
-| difference of the two sides' tone transfer (%) | 0.34 | 0.33 | 0.34 | 0.30 | 0.32 |
-| worst carry step of bits 1 to 4 against the local step (%) | 5.9 | 5.1 | 4.7 | 6.8 | 6.7 |
+| biq2 phase from the tone at 2.85 MHz, code 14 with the half unit (deg) | -91.4 | -102.5 | -106.2 | -74.7 | -77.0 |
+| difference of the two sides' tone transfer (%) | 0.35 | 0.34 | 0.35 | 0.33 | 0.34 |
+| worst carry step of bits 1 to 4 against the local step (%) | 5.7 | 4.9 | 4.4 | 6.7 | 6.6 |
 | half unit, in bit-0 steps | 0.51 | 0.51 | 0.51 | 0.51 | 0.51 |
 
 These come from `signoff run signoff/core.toml` in the final run, which passes and catches its
 planted layout fault (one side's bit-4 plate joined to its bit-3 plate). With the tone moved to
-2.75 MHz, so that quadrature falls just under code 16, the channel calibrates on code 15 and
-peaks at 258.0 ns scaled to 2.72 MHz, against 259.4 ns on code 16 at 2.72 MHz (make bit4,
+2.745 MHz, so that quadrature falls just under code 16, the channel calibrates on code 15 and
+peaks at 247.0 ns scaled to 2.85 MHz, against 247.1 ns on code 13 at 2.85 MHz (make bit4,
 doc/bit4-transition.md, extracted core). The drawing is described in doc/notes/core-layout.md.
 
 ## Departures and unmet rows

@@ -6,15 +6,15 @@ At ss devices with best-case passives on 3.0 V and -40 C, the quadrature bench (
 biq2's phase against the code at the tone, half unit off, extracted core) put quadrature at code
 32.44, beyond the bank, so every trial of a search reads too fast, cal_fsm ends at 31 with err
 and restores code 13. At ff devices with worst-case passives on 3.6 V and 85 C it put quadrature
-at code 6.27, and the channel bench calibrated there on code 6 and peaked at 267 ns for 20 fC.
+at code 6.27, near the other end.
 The five corners only reach codes 8.40 (ss_hot) to 27.53 (ff_cold), because they pair slow
 devices with slow passives, and the g_m servo makes g_m/C follow the passives.
 (`signoff sim sweeps/crossings.toml quadrature`, tone at 2.72 MHz.)
 
-With the code in range at that crossing the channel still missed the nonlinearity row: 1.92 %
+With the code in range at that crossing (attempt 3 below) the channel still missed the nonlinearity row: 1.92 %
 at code 28, with the 40 and 50 fC pulses peaking at 262 and 273 ns. The shaper's own outputs
-were linear within 7 % of their gain at 50 fC and peaked at 239 to 244 ns; the buffer's output
-was the part that grew. A DC sweep of one buffer side at that crossing showed its follower
+were within 7 % of their gain at 50 fC and peaked at 239 to 244 ns (a transient of the analog top
+at code 28); the buffer's output was the part that grew. A DC sweep of one buffer side at that crossing showed its follower
 error rising from 6.5 mV at a 2.2 V input to 44 mV at 2.6 V and 330 mV at 2.65 V, while a 50 fC
 pulse takes shp from 2.19 V to 2.74 V there.
 
@@ -22,8 +22,8 @@ pulse takes shp from 2.19 V to 2.74 V there.
 
 The quadrature code spans 26.2 codes over the crossings (6.27 to 32.44), against the 27 codes
 of the code_range row (2 to 29), and the bank put it 3.4 codes too high. The tone frequency fixes
-where in the bank quadrature falls, and it also sets the calibrated peaking time, which at the
-drawn core ran 3.7 % long at tt and about 7 % long at the ff, worst-case passives crossing.
+where in the bank quadrature falls, and it also sets the calibrated peaking time, which with the
+drawn core ran 3.7 % long at tt at 2.72 MHz (259.4 ns, the final CI run before this change).
 
 In the buffer, the mirror's diode side d_p sat at vdd - 0.28 V (the 50 kohm degeneration) - V_SG
 of a 4u/1u PMOS at 5 uA, which is 1.18 V at ss devices and -40 C. The feedback device of the
@@ -42,8 +42,7 @@ corners, channel bench at tt, ff_cold, ff_wcs_hot and ss_bcs_cold, extracted cor
    2.20 % at ss_bcs_cold.
 3. The banks as drawn and the tone at 2.85 MHz: quadrature 3.98 (ff_wcs_hot) to 28.66
    (ss_bcs_cold), 13.59 at tt. Channel: codes 13, 23, 3 and 28; peaking time 247.3, 240.2,
-   251.9 and 242.1 ns; nonlinearity 0.51, 0.68, 0.57 and 1.92 %. Kept, with the buffer change
-   below for the last figure.
+   251.9 and 242.1 ns; nonlinearity 0.51, 0.68, 0.57 and 1.92 %. Kept.
 
 ## Fix
 
@@ -57,3 +56,18 @@ The buffer's mirror devices are 20u/0.5u and their degeneration 20 kohm (0.1 V),
 by 0.54 V at ss_bcs_cold; its follower error stays within 0.4 mV up to a 2.9 V input there
 (DC sweep, `signoff sim`, schematic buffer fed 10 uA of bias). The buffer bench gives a
 phase margin of 65.1 degrees at ff_hot and a CMRR of 57.5 dB, worst of 20 samples at tt.
+
+## What is left
+
+With the buffer mended, the channel at ss_bcs_cold peaks at 241.8 ns on code 28 but its
+nonlinearity reads 4.27 %, higher than the 1.92 % that the buffer's expansion had partly offset.
+biq2's nodes clip where they rise toward vdd. At ss_bcs_cold node a of the n side rests at
+2.20 V and reaches 2.76 V at 50 fC (10.3 mV/fC against 11.3 at 40 fC, peaking 10 ns early),
+since the csa gives 5.8 mV/fC with the best-case MIM. At ss devices with best-case passives on
+3.0 V and 85 C (ss_bcs) the p output rests at 2.29 V and gives 8.2 mV/fC at 50 fC against 10.3
+at 10 fC, and the nonlinearity is 8.64 %. That leaves about 0.24 and 0.30 V across the PMOS output sources of those cells at the peak;
+the devices were not probed one by one.
+Both cases stand in signoff/pending as crossing_swing, and the g_m servo's loss of loop gain at
+ss_bcs (crossing_servo) bears on the second. ff_wcs and ff_wcs_hot meet every row (channel
+bench, `signoff sim sweeps/crossings.toml`, extracted core; node gains from transients of the
+analog top at the calibrated code).
