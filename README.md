@@ -25,9 +25,11 @@ channel at tt calibrates on code 13 and peaks at 247.1 ns.
 
 ## Results
 
-Every figure below comes from the final `signoff run` of .ci/run on a clean clone (59 minutes on
-8 cores, against the 30 minutes that CI aims at; the chain bench's 20 samples take about 6.5
-minutes each), over the five corners of the limits file: signoff/vilcor.toml simulates the extracted
+The figures below come from the `signoff run` of .ci/run on a clean clone with the tone at
+2.85 MHz (49 minutes on 8 cores, against the 30 minutes that CI aims at; the chain bench's 20
+samples take about 6.5 minutes each). In that run sample 1 of the chain bench stopped on a time
+step too small, so the chain rows below are from the run before, at 2.72 MHz; the bench now
+decouples its vdd (doc/notes/chain-timestep.md). The figures are over the five corners of the limits file: signoff/vilcor.toml simulates the extracted
 core (biq2_p, biq2_n, their banks, the summer and the replica summer) with the schematics of the
 other blocks and their estimated wire loads, and signoff/core.toml judges the drawn core alone.
 The first sixteen rows are the specification's, the rest the project's own. The ENC is an
@@ -66,7 +68,8 @@ estimate from .noise. Rows marked as mismatch runs hold over 20 fixed-seed sampl
 | buffer phase margin, 1 pF | 60 deg min | 71.7 deg | 65.1 deg at ff_hot | buffer |
 | level shifter static current | 10000 pA max | 3.6 pA | 561 pA at ff_hot | level_up |
 
-The channel bench also prints, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the common-mode tone
+The nonlinearity figures come from one pulse a charge in the channel bench's train with the tone
+on, and the tone's phase at each pulse moves its peak. The channel bench also prints, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the common-mode tone
 at the biq2 outputs after calibration (23.8, 24.2, 25.0, 22.8 and 23.2 mV), and the output
 baseline 5 us after a 100 mV supply step toward mid-range (4.5, -24.2, -122.7, 1.9 and 4.5 mV).
 The drawn core alone (signoff/core.toml, extracted) keeps biq2 within 45 degrees of quadrature

@@ -111,7 +111,11 @@ at most 0.40 degree elsewhere (`signoff sim` of the phase_det bench, schematic, 
 ## Electrical characteristics
 
 Every figure in this section comes from the final sign-off run, `signoff run signoff/vilcor.toml`
-as .ci/run calls it on a clean clone (59 minutes on 8 cores). The benches of the whole channel
+as .ci/run calls it on a clean clone (49 minutes on 8 cores), with the tone at 2.85 MHz. In that run
+sample 1 of the chain bench stopped on a time step too small, so its rows have no figures here;
+the bench now decouples its vdd (doc/notes/chain-timestep.md). The nonlinearity figures come from
+one pulse a charge in the channel bench's train with the tone on, and the tone's phase at each
+pulse moves its peak; isolated pulses read higher, though within the 1 % row. The benches of the whole channel
 (channel, enc, residue, tone, servo_loop, startup and model) simulate the extracted core with the
 schematics of the other blocks and their estimated wire loads; the block benches (csa_loop,
 gm_loop, buffer, phase_det, chain, level_up) simulate schematics. The ENC is an estimate
@@ -121,37 +125,36 @@ results table.
 
 | Row | Minimum | Typical (tt) | Maximum | Unit | Runs |
 |---|---|---|---|---|---|
-| enc | 427.8 (ff_cold) | 525.3 | 644.1 (ss_hot) | e- | 5 |
-| enc_stretch | 427.8 (ff_cold) | 525.3 | 644.1 (ss_hot) | e- | 5 |
-| tpeak | 252.9 (ff_cold) | 259.4 | 261.1 (ss_hot) | ns | 5 |
+| enc | 440.8 (ff_cold) | 542.7 | 662.3 (ss_hot) | e- | 5 |
+| enc_stretch | 440.8 (ff_cold) | 542.7 | 662.3 (ss_hot) | e- | 5 |
+| tpeak | 240.1 (ff_cold) | 247.1 | 250.9 (ss_hot) | ns | 5 |
 | cal_time | 42.5 (tt) | 42.5 | 42.5 (ss_cold) | us | 5 |
-| inl | 0.3588 (tt) | 0.3588 | 0.5926 (ff_hot) | % | 5 |
-| residue | 0.07263 (tt sample 6) |  | 1.049 (tt sample 10) | mV | 20 |
+| inl | 0.5115 (tt) | 0.5115 | 0.8215 (ff_hot) | % | 5 |
+| residue | 0.02368 (tt sample 6) |  | 0.9245 (tt sample 10) | mV | 20 |
 | power | 5.229 (tt) | 5.229 | 5.229 (tt) | mW | 1 |
-| model_tpeak | 0.2099 (ss_hot) | 0.2946 | 0.5028 (ff_cold) | % | 5 |
-| gain_tt | 20.47 (tt) | 20.47 | 20.47 (tt) | mV/fC | 1 |
-| gain | 17.56 (ss_hot) | 20.47 | 23.23 (ff_cold) | mV/fC | 5 |
+| model_tpeak | 0.1763 (ss_hot) | 0.2684 | 0.4811 (ff_cold) | % | 5 |
+| gain_tt | 20.34 (tt) | 20.34 | 20.34 (tt) | mV/fC | 1 |
+| gain | 17.38 (ss_hot) | 20.34 | 23.19 (ff_cold) | mV/fC | 5 |
 | csa_pm | 70.35 (ss_cold) | 71.33 | 73.49 (ff_hot) | deg | 5 |
 | gm_pm | 82.55 (ff_cold) | 83 | 84.86 (ss_cold) | deg | 5 |
-| startup | 6.454 (ff_cold) | 7.953 | 9.869 (ss_hot) | us | 5 |
+| startup | 6.453 (ff_cold) | 7.952 | 9.868 (ss_hot) | us | 5 |
 | logic_bench | 0 (tt) | 0 | 0 (tt) |  | 1 |
 | logic_reset | 0 (tt) | 0 | 0 (tt) |  | 1 |
 | flow_setup | 49.05 (tt) | 49.05 | 49.05 (tt) | ns | 1 |
 | flow_hold | 0.104 (tt) | 0.104 | 0.104 (tt) | ns | 1 |
 | flow_route | 0 (tt) | 0 | 0 (tt) |  | 1 |
-| buffer_cmrr | 60.58 (tt sample 19) |  | 70.88 (tt sample 2) | dB | 20 |
-| buffer_gain | 1.001 (ff_hot) | 1.001 | 1.003 (ss_cold) |  | 5 |
-| buffer_pm | 65.01 (ff_hot) | 71.49 | 78.47 (ss_cold) | deg | 5 |
-| tone_nominal | 0.131 (ss_hot) | 0.1923 | 0.2343 (ff_cold) | mV | 5 |
+| buffer_cmrr | 57.46 (tt sample 15) |  | 77.06 (tt sample 13) | dB | 20 |
+| buffer_gain | 1 (ff_hot) | 1 | 1 (ss_cold) |  | 5 |
+| buffer_pm | 65.11 (ff_hot) | 71.69 | 78.51 (ss_cold) | deg | 5 |
+| quadrature_code | 6.067 (ss_hot) | 13.59 | 23.96 (ff_cold) |  | 5 |
+| tone_nominal | 0.1192 (ss_hot) | 0.184 | 0.2382 (ff_cold) | mV | 5 |
 | servo_pm | 93.6 (ss_cold) | 105.6 | 107 (ss_hot) | deg | 5 |
 | vds_spread | 0.06793 (ss_hot) | 0.07929 | 0.2415 (ss_cold) | % | 5 |
 | csa_rise | 6.496 (ff_cold) | 7.437 | 8.165 (ss_hot) | ns | 5 |
-| code_range | 7 (ss_hot) | 16 | 27 (ff_cold) |  | 5 |
-| detector_offset | 0.008466 (ss_cold) | 0.05228 | 0.07961 (ss_hot) | deg | 5 |
+| code_range | 5 (ss_hot) | 13 | 23 (ff_cold) |  | 5 |
+| detector_offset | 0.0327 (ff_cold) | 0.04221 | 0.06327 (ss_hot) | deg | 5 |
 | level_up_static | 3.607 (tt) | 3.607 | 561.1 (ff_hot) | pA | 5 |
-| chain_offset | -0.7184 (tt, 3sigma of 20 samples) |  | 0.6376 (tt, 3sigma of 20 samples) | deg | 2 |
-| chain_decision | 1 (tt sample 1) |  | 1 (tt sample 1) |  | 20 |
-| off_switch | 0.4575 (ff_hot) | 0.533 | 0.672 (ss_hot) | V | 5 |
+| off_switch | 0.4795 (ff_hot) | 0.5557 | 0.7155 (ss_cold) | V | 5 |
 
 The channel bench prints these figures at each corner (same run, extracted core):
 
@@ -172,7 +175,9 @@ The undershoot is the cr zero left by the csa's feedback time constant (about 1.
 recovers with it. The baseline shift comes from the supply step moving the csa input against the
 5 pF detector (about 500 fC for 100 mV), which the csa drains through its feedback.
 
-The ENC by budget line (enc bench, same run, extracted core, e- rms):
+The ENC by budget line (enc bench, extracted core, e- rms) comes from the earlier CI run with the
+tone at 2.72 MHz, whose run folders are not at hand; the same bench at 2.85 MHz gives a total of
+543 e- at tt, 569 at ss_cold, 662 at ss_hot, 441 at ff_cold and 523 at ff_hot:
 
 | Line | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -183,7 +188,7 @@ The ENC by budget line (enc bench, same run, extracted core, e- rms):
 | total | 525 | 547 | 644 | 428 | 510 |
 
 The enc bench also prints the shares of the output noise power by block and by device role. At
-tt the csa carries 28.8 %, biq1 24.2 %, biq2 with the summers 25.8 %, the s2d 10.1 %, cr 8.3 %
+tt in the earlier run at 2.72 MHz the csa carries 28.8 %, biq1 24.2 %, biq2 with the summers 25.8 %, the s2d 10.1 %, cr 8.3 %
 and the buffer 2.1 %; within the shaper's transconductors the output sources carry 34.6 % of
 all the noise power, the triode inputs 18.7 % and the A_V loops 4.9 %.
 
@@ -249,7 +254,8 @@ under large swings, the tone path, the calibration loop, noise and the supplies.
 | ff_cold | 27 | 253.6 | 252.3 | 0.50 % |
 | ff_hot | 25 | 259.7 | 259.0 | 0.28 % |
 
-These are from the model bench of the final sign-off run (extracted core). Its code comes from an
+These are from the model bench of the earlier CI run with the tone at 2.72 MHz (extracted core);
+at 2.85 MHz the model_tpeak row reads 0.18 to 0.48 %. Its code comes from an
 .ac search for biq2's quadrature, which lands one code above the channel's calibration at ss_cold,
 ss_hot and ff_hot.
 On the model with the tt parameters (doc/model-linearity.md and doc/model-pileup.md), the
@@ -287,10 +293,11 @@ others are met at every corner.
 
 | Item | Figure | Run or record |
 |---|---|---|
-| ENC, 400 e- max | 525 e- at tt, 428 to 644 e- over the corners (ss_hot worst); everything after the csa gives 442 e- at tt, the csa input 242 e- | enc bench, final sign-off run, extracted core, estimate from .noise; four recorded attempts in doc/notes/enc-shaper-noise.md |
+| ENC, 400 e- max | 543 e- at tt, 441 to 662 e- over the corners (ss_hot worst) at 2.85 MHz; 525 to 644 e- at 2.72 MHz | enc bench, CI runs, extracted core, estimate from .noise; four recorded attempts in doc/notes/enc-shaper-noise.md |
 | calibration chain, mean plus three sigma of the decision's flip | 0.638 deg against 0.5 deg, 20 samples at tt; the detector path carries about 78 % of the variance | chain bench, final sign-off run; doc/notes/chain-mismatch.md |
 | supply current against the specification's budget lines | csa 402 uA (about 300), s2d 146 uA (60), the shaper 553 uA (240), comparator 15 uA at rest and 25 uA strobed (10); the channel draws 5.23 mW of its 6 mW at tt | operating point at tt, enc bench's deck |
-| peaking time on the drawn core | 252.9 to 261.1 ns, 3.7 % long at tt; the drawn core's side coupling and the plate wiring that every stage carries lengthen it | channel bench, final sign-off run; doc/notes/core-layout.md |
+| peaking time on the drawn core | 252.9 to 261.1 ns at 2.72 MHz, 3.7 % long at tt, from the drawn core's side coupling and the plate wiring that every stage carries; 240.1 to 250.9 ns at 2.85 MHz | channel bench, CI runs; doc/notes/core-layout.md, doc/notes/bank-centre.md |
+| nonlinearity at ss devices with best-case passives on 3.0 V | 4.27 % at -40 C and 8.64 % at 85 C, where biq2's rising nodes clip | `signoff sim sweeps/crossings.toml channel`, doc/crossings.md, extracted core |
 | start-up timed from 90 % of the supply | 22.9 us at ss_cold and 38.0 us at ss_hot on the 1 ms ramp, where vcm and vtune follow the supply up to 2.87 V; the row is timed from the end of the ramp | startup bench, final sign-off run; doc/notes/startup-bench.md |
 | s2d gains | +2.437 and -2.465 at tt, 1.1 % apart against 1 % | model bench, final sign-off run |
 | wiring on biq2's node a | 10.9 units against the 10 that its fixed part stands for | extraction of the core |
@@ -310,8 +317,8 @@ The open items are listed in signoff/pending with their reasons.
 Each plot is generated by scripts/plots.py (`make plots`) from the run folders of a whole sign-off
 run and from the model's linearity record.
 
-The plots of the pulse, the calibration and the ENC come from the final sign-off run (extracted
-core). The linearity comes from the model at tt.
+The plots of the pulse, the calibration and the ENC come from the earlier CI run with the tone at
+2.72 MHz (extracted core) and have not been redrawn for 2.85 MHz. The linearity comes from the model at tt.
 
 ![20 fC pulse at five corners](plots/pulse.png)
 
