@@ -114,7 +114,7 @@ proc gm_sizes {w1 w2 l} {
     set squares [expr {($w1 + $w2) / $l}]
     set nf [expr {int(ceil(8 * $squares - 0.001))}]
     set w3 [expr {round(3200 * $squares / $nf) / 100.0}]
-    set w6 [expr {round(9600 * $squares / $nf) / 100.0}]
+    set w6 [expr {round(7200 * $squares / $nf) / 100.0}]
     set av [expr {max(1, int(floor($squares / 0.15 + 0.75)))}]
     return [list $nf $w3 $nf $w6 $av]
 }

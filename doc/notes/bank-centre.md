@@ -57,17 +57,9 @@ by 0.54 V at ss_bcs_cold; its follower error stays within 0.4 mV up to a 2.9 V i
 (DC sweep, `signoff sim`, schematic buffer fed 10 uA of bias). The buffer bench gives a
 phase margin of 65.1 degrees at ff_hot and a CMRR of 57.5 dB, worst of 20 samples at tt.
 
-## What is left
+## Left after this fix
 
-With the buffer mended, the channel at ss_bcs_cold peaks at 241.8 ns on code 28 but its
-nonlinearity reads 4.27 %, higher than the 1.92 % that the buffer's expansion had partly offset.
-biq2's nodes clip where they rise toward vdd. At ss_bcs_cold node a of the n side rests at
-2.20 V and reaches 2.76 V at 50 fC (10.3 mV/fC against 11.3 at 40 fC, peaking 10 ns early),
-since the csa gives 5.8 mV/fC with the best-case MIM. At ss devices with best-case passives on
-3.0 V and 85 C (ss_bcs) the p output rests at 2.29 V and gives 8.2 mV/fC at 50 fC against 10.3
-at 10 fC, and the nonlinearity is 8.64 %. That leaves about 0.24 and 0.30 V across the PMOS output sources of those cells at the peak;
-the devices were not probed one by one.
-Both cases stand in signoff/pending as crossing_swing, and the g_m servo's loss of loop gain at
-ss_bcs (crossing_servo) bears on the second. ff_wcs and ff_wcs_hot meet every row (channel
-bench, `signoff sim sweeps/crossings.toml`, extracted core; node gains from transients of the
-analog top at the calibrated code).
+With the buffer mended, the channel at ss_bcs_cold peaked at 241.8 ns on code 28 but its
+nonlinearity read 4.27 %, and 8.64 % at ss_bcs: biq2's nodes that rise toward vdd left their
+PMOS output sources' saturation there. The note "Shaper headroom at ss devices with best-case
+passives on 3.0 V" has that fault and its fix, which also moves quadrature to 4.14 (ff_wcs_hot) to 26.67 (ss_bcs_cold).
