@@ -4,6 +4,8 @@ namespace eval channel {
     variable baseline_window {1.2e-6 0.1e-6}
     variable peak_window 1.5e-6
     variable idle_window {0.5e-6 5.5e-6}
+    # the specification's peaking time; each pulse's is judged by its distance from it
+    variable nominal_peaking 250e-9
 }
 
 # injections as written by the deck: inject_N (50 % of the edge, s) and charge_N (fC)
@@ -26,6 +28,7 @@ proc channel::figures {table values} {
     variable baseline_window
     variable peak_window
     variable idle_window
+    variable nominal_peaking
     set times [measure::column $table time]
     set out [measure::column $table vout]
     set csa [measure::column $table vcsa]
@@ -64,16 +67,19 @@ proc channel::figures {table values} {
         set number [format %g $charge]
         dict set figures peak_mv_$number $height
         dict set figures csa_before_$number [measure::mean $times $csa [expr {$start - 0.3e-6}] [expr {$start - 0.1e-6}]]
-        if {$charge == 20} {
-            dict set figures tpeak_ns [expr {($when - $start) * 1e9}]
+        set peaking [expr {$when - $start}]
+        dict set figures tpeak_ns_$number [expr {$peaking * 1e9}]
+        if {![info exists worst] || abs($peaking - $nominal_peaking) > abs($worst - $nominal_peaking)} {
+            set worst $peaking
+            set worst_charge $charge
         }
         if {$largest eq "" || $charge > [lindex $largest 1]} {
             set largest [list $start $charge $when $baseline $height]
         }
     }
-    if {![dict exists $figures tpeak_ns]} {
-        error "channel: no 20 fC injection for the peaking time"
-    }
+    # the peaking time of the pulse farthest from the nominal, over every charge of the train
+    dict set figures tpeak_ns [expr {$worst * 1e9}]
+    dict set figures tpeak_charge_fc $worst_charge
     lassign [measure::line_fit $points] slope intercept
     dict set figures gain_mv_fc $slope
     dict set figures inl_pct [measure::nonlinearity $points]

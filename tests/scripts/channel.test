@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] .. .. scripts ch
 # a channel record: 20 mV/fC pulses peaking 250 ns after injection, a 1 % undershoot
 # with a 2 us tail, done rising 42 us after release, code 13
 proc record {args} {
-    array set option {polarity 1 done_edge rise loss_mv 0 peaking 250e-9 shift_mv 4 dip 0.35 tone_mv 22 drop_columns {}}
+    array set option {polarity 1 done_edge rise loss_mv 0 peaking 250e-9 peakings {} shift_mv 4 dip 0.35 tone_mv 22 drop_columns {}}
     array set option $args
     set charges {2 5 10 20 30 40 50}
     set starts {}
@@ -26,7 +26,11 @@ proc record {args} {
         set t [expr {$i * 5e-9}]
         set v 0.0
         foreach start $starts charge $charges {
-            set x [expr {($t - $start) / $option(peaking)}]
+            set peaking $option(peaking)
+            if {[dict exists $option(peakings) $charge]} {
+                set peaking [dict get $option(peakings) $charge]
+            }
+            set x [expr {($t - $start) / $peaking}]
             if {$x > 0} {
                 set height [expr {0.02 * $charge - $option(loss_mv) * 1e-3}]
                 set v [expr {$v + $height * pow($x, 4) * exp(4 * (1 - $x))}]
@@ -122,11 +126,32 @@ test channel-constant-loss {a loss of 10 mV on every pulse shows in the nonlinea
     expr {[dict get [channel::figures [record loss_mv 10] [values]] inl_pct] > 0.5}
 } -result 1
 
-test channel-no-20fc {without a 20 fC pulse there is no peaking time, and it fails} -body {
+test channel-tpeak-each {every charge of the train has its own peaking time} -body {
+    set figures [channel::figures [record peakings {2 240e-9 50 260e-9}] [values]]
+    list [near [dict get $figures tpeak_ns_2] 239 3] [near [dict get $figures tpeak_ns_20] 249 3] \
+        [near [dict get $figures tpeak_ns_50] 259 3]
+} -result {1 1 1}
+
+test channel-tpeak-worst-last {a long peak at 50 fC is the worst when a short one at 2 fC is nearer} -body {
+    set figures [channel::figures [record peakings {2 245e-9 50 258e-9}] [values]]
+    list [near [dict get $figures tpeak_ns] 257 3] [dict get $figures tpeak_charge_fc]
+} -result {1 50}
+
+test channel-tpeak-worst-first {a long peak at 2 fC is the worst when a short one at 50 fC is nearer} -body {
+    set figures [channel::figures [record peakings {2 258e-9 50 245e-9}] [values]]
+    list [near [dict get $figures tpeak_ns] 257 3] [dict get $figures tpeak_charge_fc]
+} -result {1 2}
+
+test channel-tpeak-worst-short {a short peak farther from 250 ns than a long one is the worst} -body {
+    set figures [channel::figures [record peakings {5 236e-9 40 258e-9}] [values]]
+    list [near [dict get $figures tpeak_ns] 235 3] [dict get $figures tpeak_charge_fc]
+} -result {1 5}
+
+test channel-no-injection-charge {an injection without its charge fails} -body {
     set values [values]
-    dict set values charge_4 25
+    dict unset values charge_4
     channel::figures [record] $values
-} -returnCodes error -match glob -result {*20 fC*}
+} -returnCodes error -match glob -result {*inject_4 has no charge_4*}
 
 test channel-no-column {a record without the csa level fails} -body {
     set table [record]
