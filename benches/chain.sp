@@ -30,7 +30,7 @@ Calibration chain under mismatch: summer, replica, detector and comparator, phas
 * supplies
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
-xc_supply vdd 0 cap_cmim w=30u l=30u  $ about 1.4 pF of decoupling; a bare 0.5 ohm node stalled the time step while the latch regenerated
+xc_supply vdd 0 cap_cmim w=80u l=80u  $ about 10 pF of decoupling; a bare 0.5 ohm node, and 1.4 pF behind it, stalled the time step while the latch regenerated
 vlogic logic 0 {vddd}
 rlogic logic vddd 0.5
 

@@ -17,3 +17,13 @@ A cap_cmim of about 1.4 pF decouples vdd in the bench. Samples 1 to 3 at tt then
 of -0.052, -0.132 and -0.052 degrees (`signoff sim signoff/vilcor.toml chain --samples 3`).
 Looser tolerances (reltol 5e-4, as in the channel bench) stopped samples 1 and 2 earlier, and a
 0.5 ns step limit ran but took 9 instead of 6.5 minutes a sample.
+
+## Again with the output sources at 9 um a square
+
+With the shaper's output sources at 9 um a square of input, samples 3 and 8 of the chain bench at
+tt stopped at about 21 us with the same message behind the 1.4 pF. A cap_cmim of about 10 pF
+(80 um square) and a 0.5 ns step limit each ran both to the end with the same flips (-0.033 and
++0.067 degrees, ngspice on the bench's own deck); the capacitor is kept, since it leaves the run
+time as it was. The capacitor is one instance either way, so the mismatch draws of the samples
+do not move with its size; adding it in the first place did move them, as its own mismatch is
+drawn among the devices'.

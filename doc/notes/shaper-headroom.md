@@ -47,7 +47,7 @@ together 9.37 us with a servo phase margin of 89.3 to 101.5 degrees over the cor
 
 ## Fix
 
-With attempt 1, before the start-up change below, the channel bench (`signoff sim`, extracted
+With attempt 1, before the start-up change above, the channel bench (`signoff sim`, extracted
 core, tone on, calibrated) gives:
 
 | Corner | Code | Peaking time, 2 to 50 fC (ns) | Nonlinearity (%) | Gain (mV/fC) |
