@@ -47,7 +47,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        (doc/notes/bank-range.md).
      - The channel bench prints the code (row code_range, 2 to 29): run at every corner, 5 at
        ss_hot to 27 at ff_cold (schematic). CI run on the extracted core before D1 and D4: 3 at
-       ss_hot to 23 at ff_cold, 11 at tt; final CI run: 7 at ss_hot to 27 at ff_cold, 16 at tt.
+       ss_hot to 23 at ff_cold, 11 at tt; CI run of that round: 7 at ss_hot to 27 at ff_cold, 16 at tt.
    * - R3
      - The loop tunes biq2 only. The csa rise, s2d and buffer poles and the injection edge add
        a lag of 10 ns or more that the loop never sees.
@@ -57,7 +57,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - csa_loop prints rise_ns at all five corners (row csa_rise): run, 6.1 to 8.8 ns. Channel
        bench tpeak at every corner: run, 248.1 to 258.3 ns after calibration (schematic), and
        249.6 to 254.3 ns in the CI run on the extracted core before D1 and D4, 252.9 to 261.1 ns
-       in the final CI run after them.
+       in the CI run of that round after them.
    * - R4
      - At 240 uA the shaper's 26 triode cells give 240 to 390 e- alone, and the total passes
        400 e- at tt.
@@ -66,7 +66,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        biq1 input, and the shaper may take up to 400 uA.
      - Bench enc at every corner: run, 755 to 1029 e- (859 e- at tt) before ENC run 3, of
        which about 820 e- at tt came after the csa. CI run on the extracted core before D4: 668
-       to 938 e-, 780 e- at tt. After D4 (final CI run): 428 to 644 e-, 525 e- at tt, at
+       to 938 e-, 780 e- at tt. After D4 (CI run of that round): 428 to 644 e-, 525 e- at tt, at
        5.23 mW. Open after four recorded attempts (doc/notes/enc-shaper-noise.md).
    * - R5
      - Without common-mode feedback a cr node offset of about 8 mV reaches 60 mV at each biq2
@@ -86,7 +86,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - Row off_switch, channel bench at every corner: the lowest plate of an off unit in the
        biq1 banks over the pulses up to 50 fC stays at 0.30 V or more (0.296 V at ff_hot), so
        every off switch keeps a negative gate-source voltage (signoff sim, schematic); 0.36 V at
-       ff_hot in the final CI run with the extracted core. The core's
+       ff_hot in the CI run of that round with the extracted core. The core's
        banks are not probed, since their nets move once the core is extracted.
    * - R7
      - With no tone every decision is the same, so the search ends at 0 or 31 with done high and
@@ -136,8 +136,8 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - Tone input g_m0/4, A_V devices hold V_DS to 0.7 %, buffer CMRR 50 dB, a residue budget.
      - Bench residue on 20 mismatch samples, a transient through reset release: run at tt, worst
        1.37 mV (schematic, no layout yet; doc/notes/residue-operating-point.md), and 1.45 mV in
-       the final CI run on the extracted core. Row buffer_cmrr, 20 samples: run at tt, worst
-       59.4 dB, and 60.5 dB in the final CI run.
+       the CI run of that round on the extracted core. Row buffer_cmrr, 20 samples: run at tt, worst
+       59.4 dB, and 60.5 dB in the CI run of that round.
    * - R12
      - The 5.4 MHz detector product left after the filter, sampled at random phase, is worth
        about 0.2 % of peaking time and had no budget line.
@@ -201,7 +201,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A
      - A loop-gain bench of the servo with all its V_DS loads and a phase-margin row.
      - Bench servo_loop at every corner (row servo_pm): run, 94 to 115 degrees (schematic), and
-       94.3 to 114.3 degrees in the final CI run on the extracted core, whose operating point
+       94.3 to 114.3 degrees in the CI run of that round on the extracted core, whose operating point
        converges since the level shift resistors are drawn straight (doc/notes/core-layout.md).
    * - C1
      - The csa's sink and load are mirrored 33:1 and 8:1 from unfiltered diodes, so their noise
@@ -220,9 +220,9 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
      - A quiet tone return of its own, vbank from a follower with 5 pF, decoupled vp, vn and
        vtune, the replica summer's second input on vcm, the csa's bias filtered in the csa.
      - Row tone_nominal (bench tone, .ac, no mismatch): run at every corner, 0.038 mV at tt and
-       0.026 to 0.066 mV over the corners; 0.060 to 0.166 mV in the final CI run on the
+       0.026 to 0.066 mV over the corners; 0.060 to 0.166 mV in the CI run of that round on the
        extracted core. Bench residue: run at tt, 20 samples, worst 1.37 mV (schematic) and
-       1.45 mV (final CI run, extracted core).
+       1.45 mV (CI run of that round, extracted core).
    * - C3
      - A_V drives the cascode gate directly and keeps 0.10 V from source to drain, so it sits in
        triode and V_DS spreads by 9 % between cells.
@@ -260,7 +260,7 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        latch, a 100u/2u PMOS pair with rppd loads and a gain of about 11, and the latch's tail
        is a 10 uA source, so the latch integrates in moderate inversion
        (doc/notes/comparator-offset.md). The preamplifier's 5 uA is the only static current added.
-     - Bench chain, 20 samples at tt (``signoff sim`` and the final CI run, schematic): phase
+     - Bench chain, 20 samples at tt (``signoff sim`` and the CI run of that round, schematic): phase
        error at most 0.43 degree (row chain_offset as it then stood, met; D3 below replaced its
        figure), and the comparator decides rightly
        0.5 degree on either side of quadrature in 20 of 20 samples (row chain_decision, met). Bench
@@ -289,10 +289,10 @@ Severity: A breaks a specification row, B breaks function, C costs margin.
        code 16.
      - Bench bias (``signoff sim``, five corners): csa line within 0.29 % from 3.0 to 3.6 V.
        Row startup (``signoff sim``, five corners): 0.44 to 0.71 us on the former bench; on the
-       bench of D2, final CI run: 6.45 to 9.87 us. Channel bench (``signoff
+       bench of D2, CI run of that round: 6.45 to 9.87 us. Channel bench (``signoff
        sim``, schematic), output baseline 5 us after a 100 mV supply step toward mid-range:
        5.2 mV at tt, 2.3 mV at ff_cold, 5.3 mV at ff_hot, -27 mV at ss_cold and -140 mV at
-       ss_hot; 4.6, 2.0, 4.6, -24.7 and -124.4 mV in the final CI run on the extracted core. The step moves the csa input's level against the 5 pF detector, about 500 fC
+       ss_hot; 4.6, 2.0, 4.6, -24.7 and -124.4 mV in the CI run of that round on the extracted core. The step moves the csa input's level against the 5 pF detector, about 500 fC
        for 100 mV, which the csa recovers through its feedback resistance.
    * - C9
      - level_up draws 3.6 uA static at tt in both states.
@@ -349,7 +349,7 @@ banks of the extracted core and the noise and power maps of the channel. It foun
        currents of the analog top with hold high, after ramps of 1 ms and 1 us, from the end of
        the ramp (doc/notes/startup-bench.md).
      - Row startup, extracted core, five corners (ss_cold is ss devices on 3.0 V at -40 C),
-       final CI run: met, 6.45 us at ff_cold to 9.87 us at ss_hot (vtune on the 1 us ramp). Timed from 90 % of the supply the 1 ms ramp reads 22.9 us at ss_cold and
+       CI run of that round: met, 6.45 us at ff_cold to 9.87 us at ss_hot (vtune on the 1 us ramp). Timed from 90 % of the supply the 1 ms ramp reads 22.9 us at ss_cold and
        38.0 us at ss_hot, because vcm and vtune follow the supply up to 2.87 V; open in
        signoff/pending (startup_from_90).
    * - D3
@@ -358,10 +358,11 @@ banks of the extracted core and the noise and power maps of the channel. It foun
      - C
      - benches/chain.sp steps the source phase in 0.02 degree steps up and down through
        quadrature and takes the mean of the two phases where the strobed decision flips.
-     - Row chain_offset, statistic 3sigma of 20 samples at tt, final CI run: mean -0.040 deg,
+     - Row chain_offset, statistic 3sigma of 20 samples at tt, CI run of that round: mean -0.040 deg,
        sigma 0.226 deg, mean plus three sigma 0.638 deg, not met and open in signoff/pending;
        the detector path carries about 78 % of the variance, the comparator 0.080 deg (1
-       sigma). Row chain_decision: right in 20 of 20.
+       sigma). Row chain_decision: a sample whose flip lies beyond 0.5 deg decides wrong there;
+       open in signoff/pending with chain_offset.
    * - D4
      - ENC 780 e- at tt and 938 e- at ss_cold with 2.3 mW of the budget unspent; the A_V loop
        carried 39 % of the noise of cr and biq1.
@@ -370,12 +371,19 @@ banks of the extracted core and the noise and power maps of the channel. It foun
        (doc/notes/av-loop-noise.md). cr is scaled three times in impedance, biq1 twice, the
        s2d followers three times; the vtune follower is eight times wider
        (doc/notes/servo-follower-current.md).
-     - Enc bench, extracted core, with shares by block and role, final CI run: 525 e- at tt, 547
+     - Enc bench, extracted core, with shares by block and role, CI run after D4: 525 e- at tt, 547
        at ss_cold, 644 at ss_hot, 428 at ff_cold and 510 at ff_hot; the A_V loops carry 4.9 %
        of the noise power at tt. Power 5.23 mW at tt (channel bench). Still above 400 e-; the analysis of what it would take is in
        doc/notes/enc-shaper-noise.md, and the row is open in signoff/pending.
    * - D5
-     - ss devices, best-case passives, -40 C: quadrature at code 32.4, past the bank.
+     - ss, best-case passives, -40 C: quadrature past the bank (code 32.4); at 3.0 V biq2's rising
+       nodes left saturation, nonlinearity 8.6 %.
      - A
-     - Tone at 2.85 MHz; buffer mirrors lifted (doc/notes/bank-centre.md).
-     - Row quadrature_code, CI; make crossings: 3.98 to 28.66, crossing_swing open.
+     - Tone at 2.85 MHz; output sources at 9 um a square (doc/notes/bank-centre.md,
+       shaper-headroom.md).
+     - Row quadrature_code, CI: 6.96 to 24.47; crossings: 5.29 to 27.98, nonlinearity at most 0.65 %.
+   * - D6
+     - Peaking time judged at 20 fC alone; 50 fC and ff_wcs_hot ran past 262.5 ns.
+     - B
+     - Row judges every charge's peaking time, the worst (doc/notes/peaking-charge.md).
+     - Row tpeak, CI: 242.3 to 257.6 ns; crossings: 241.2 to 256.1 ns.

@@ -19,17 +19,18 @@ is used.
 ```
 
 The tone runs at 2.85 MHz (top/tone.spice). There the drawn core's biq2 is in quadrature at code
-13.6 at tt, and at codes 3.98 to 28.66 at the crossings of the passives against the devices, so
-the bank keeps about three codes in hand at each end (quadrature bench, extracted core). The
-channel at tt calibrates on code 13 and peaks at 247.1 ns.
+14.45 at tt (final sign-off run), and at codes 5.29 to 27.98 at the crossings of the passives
+against the devices (`signoff sim sweeps/crossings.toml quadrature`), so the bank keeps codes in
+hand at each end (quadrature bench, extracted core). The channel at tt calibrates on code 14 and
+peaks at 248.4 to 254.5 ns over 2 to 50 fC.
 
 ## Results
 
 The figures below come from the `signoff run` of .ci/run on a clean clone with the tone at
-2.85 MHz (49 minutes on 8 cores, against the 30 minutes that CI aims at; the chain bench's 20
-samples take about 6.5 minutes each). In that run sample 1 of the chain bench stopped on a time
-step too small, so the chain rows below are from the run before, at 2.72 MHz; the bench now
-decouples its vdd (doc/notes/chain-timestep.md). The figures are over the five corners of the limits file: signoff/vilcor.toml simulates the extracted
+2.85 MHz and the shaper's output sources at 9 um a square of input (about 65 minutes on 8 cores,
+against the 30 minutes that CI aims at; the chain bench's 20 samples take about 6.5 minutes
+each). In that run sample 19 of the chain bench stopped on a time step too small at vdd, which is
+listed in signoff/pending (doc/notes/chain-timestep.md). The figures are over the five corners of the limits file: signoff/vilcor.toml simulates the extracted
 core (biq2_p, biq2_n, their banks, the summer and the replica summer) with the schematics of the
 other blocks and their estimated wire loads, and signoff/core.toml judges the drawn core alone.
 The first sixteen rows are the specification's, the rest the project's own. The ENC is an
@@ -37,48 +38,49 @@ estimate from .noise. Rows marked as mismatch runs hold over 20 fixed-seed sampl
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| ENC, 5 pF and 1 nA, extracted core | 400 e- max | 543 e- | 662 e- at ss_hot (not met) | enc |
-| peaking time after calibration, extracted core | 237.5 to 262.5 ns | 247.1 ns | 240.1 ns at ff_cold, 250.9 ns at ss_hot | channel |
+| ENC, 5 pF and 1 nA, extracted core | 400 e- max | 494 e- | 607 e- at ss_hot (not met) | enc |
+| peaking time after calibration, extracted core, worst of 2 to 50 fC | 237.5 to 262.5 ns | 254.5 ns | 242.3 ns at ff_cold, 257.6 ns at ss_hot | channel |
 | calibration time after reset release | 50 us max | 42.5 us | 42.5 us at every corner | channel |
-| nonlinearity, 0 to 50 fC | 1 % max | 0.51 % | 0.82 % at ff_hot | channel |
-| tone residue, 50 mV tone, 20 mismatch samples, extracted core | 2 mV max | 0.92 mV | mismatch run at tt | residue |
-| power, both supplies | 6 mW max at tt | 5.23 mW | | channel |
-| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 20.34 mV/fC | 17.38 at ss_hot, 23.19 at ff_cold | channel |
+| nonlinearity, 0 to 50 fC | 1 % max | 0.29 % | 0.52 % at ff_hot | channel |
+| tone residue, 50 mV tone, 20 mismatch samples, extracted core | 2 mV max | 1.01 mV | mismatch run at tt | residue |
+| power, both supplies | 6 mW max at tt | 4.86 mW | | channel |
+| channel gain | 18 to 22 mV/fC at tt, 16 to 24 over corners | 20.92 mV/fC | 18.17 at ss_hot, 23.84 at ff_cold | channel |
 | csa loop phase margin, 5 pF | 60 deg min | 71.3 deg | 70.4 deg at ss_cold | csa_loop |
-| A_V loop phase margin | 45 deg min | 83.0 deg | 82.6 deg at ff_cold | gm_loop |
-| bias start-up after the supply ramp, analog top loaded, 1 us and 1 ms ramps | 10 us max | 7.95 us | 9.87 us at ss_hot | startup |
-| model peaking time against transistors, extracted core | 3 % max | 0.27 % | 0.48 % at ff_cold | model |
+| A_V loop phase margin | 45 deg min | 81.6 deg | 80.9 deg at ff_hot | gm_loop |
+| bias start-up after the supply ramp, analog top loaded, 1 us and 1 ms ramps | 10 us max | 7.46 us | 9.37 us at ss_hot | startup |
+| model peaking time against transistors, extracted core | 3 % max | 0.32 % | 0.57 % at ff_cold | model |
 | logic bench failures | 0 max | 0 of 208 checks | | logic |
 | outputs unknown after reset | 0 max | 0 in 1859 samples | | logic |
 | setup slack, slow and fast, 5 % derate | 0 ns min | 49.05 ns | | flow |
 | hold slack, slow and fast, 5 % derate | 0 ns min | 0.104 ns | | flow |
 | routing violations | 0 max | 0 | | flow |
-| calibrated code (design review R2) | 2 to 29 | 13 | 5 at ss_hot, 23 at ff_cold | channel |
-| quadrature code, .ac, half unit off | 3 to 29 | 13.59 | 6.07 at ss_hot, 23.96 at ff_cold | quadrature |
-| csa 10 to 90 % rise | 10 ns max | 7.44 ns | 8.17 ns at ss_hot | csa_loop |
-| nominal tone at the shaper outputs, extracted core | 0.5 mV max | 0.184 mV | 0.238 mV at ff_cold | tone |
-| V_DS spread over one shaper side | 1 % max | 0.079 % | 0.242 % at ss_cold | gm_loop |
-| lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.56 V | 0.48 V at ff_hot | channel |
-| g_m servo loop phase margin, extracted core | 45 deg min | 105.6 deg | 93.6 deg at ss_cold | servo_loop |
-| detector systematic offset | 0.7 deg max | 0.042 deg | 0.063 deg at ss_hot | phase_det |
-| calibration chain, flip of the strobed decision, mean plus three sigma of 20 mismatch samples | 0.5 deg max | 0.638 deg (not met) | mismatch run at tt | chain |
-| comparator decision 0.5 deg either side of quadrature, 20 mismatch samples | right in every sample | right in 20 of 20 | mismatch run at tt | chain |
-| buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 57.5 dB | mismatch run at tt | buffer |
+| calibrated code (design review R2) | 2 to 29 | 14 | 6 at ss_hot, 24 at ff_cold | channel |
+| quadrature code, .ac, half unit off | 3 to 29 | 14.45 | 6.96 at ss_hot, 24.47 at ff_cold | quadrature |
+| csa 10 to 90 % rise | 10 ns max | 7.43 ns | 8.16 ns at ss_hot | csa_loop |
+| nominal tone at the shaper outputs, extracted core | 0.5 mV max | 0.180 mV | 0.229 mV at ff_cold | tone |
+| V_DS spread over one shaper side | 1 % max | 0.086 % | 0.348 % at ss_cold | gm_loop |
+| lowest off bank plate in biq1 over the pulses (design review R6) | 0 V min | 0.52 V | 0.47 V at ff_cold | channel |
+| g_m servo loop phase margin, extracted core | 45 deg min | 97.8 deg | 89.3 deg at ff_hot | servo_loop |
+| detector systematic offset | 0.7 deg max | 0.030 deg | 0.062 deg at ss_cold | phase_det |
+| calibration chain, flip of the strobed decision, mean plus and minus three sigma of 20 mismatch samples | 0.5 deg max | -0.785 deg over 19 samples (not met) | mismatch run at tt | chain |
+| comparator decision 0.5 deg either side of quadrature, 20 mismatch samples | right in every sample | wrong in sample 2, sample 19 stopped (not met) | mismatch run at tt | chain |
+| buffer CMRR at the tone, 20 mismatch samples | 50 dB min | 52.6 dB | mismatch run at tt | buffer |
 | buffer differential gain | 0.98 to 1.02 | 1.0000 | 1.0001 at ss_cold | buffer |
-| buffer phase margin, 1 pF | 60 deg min | 71.7 deg | 65.1 deg at ff_hot | buffer |
+| buffer phase margin, 1 pF | 60 deg min | 71.7 deg | 65.2 deg at ff_hot | buffer |
 | level shifter static current | 10000 pA max | 3.6 pA | 561 pA at ff_hot | level_up |
 
 The nonlinearity figures come from one pulse a charge in the channel bench's train with the tone
 on, and the tone's phase at each pulse moves its peak. The channel bench also prints, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the common-mode tone
-at the biq2 outputs after calibration (23.8, 24.2, 25.0, 22.8 and 23.2 mV), and the output
-baseline 5 us after a 100 mV supply step toward mid-range (4.5, -24.2, -122.7, 1.9 and 4.5 mV).
+at the biq2 outputs after calibration (23.8, 24.7, 25.1, 22.8 and 23.1 mV), and the output
+baseline 5 us after a 100 mV supply step toward mid-range (4.7, -25.2, -129.0, 2.0 and 4.7 mV).
 The drawn core alone (signoff/core.toml, extracted) keeps biq2 within 45 degrees of quadrature
 at code 14 (-106.2 degrees at ss_hot at 2.85 MHz), its two sides' tone transfers within 0.35 %,
 every carry step of bits 1 to 4 within 6.7 % of the local step and its half unit at 0.51 of a step; its
 planted layout fault (one side's bit-4 plate joined to its bit-3 plate) reads 23.9 to 31.2 % and
-is caught. The core covers 160810 um2. With the tone moved to 2.745 MHz, so that quadrature falls just under
+is caught. The core covers 155940 um2. With the tone moved to 2.745 MHz, so that quadrature falls just under
 code 16, the channel calibrates on code 15 and peaks at 247.0 ns scaled to 2.85 MHz, against
-247.1 ns on code 13 at 2.85 MHz (make bit4, doc/bit4-transition.md). The sweeps outside CI are recorded in doc/crossings.md, doc/mismatch.md
+247.1 ns on code 13 at 2.85 MHz (make bit4, doc/bit4-transition.md, on the circuits before the
+shaper's output sources moved to 9 um a square of input). The sweeps outside CI are recorded in doc/crossings.md, doc/mismatch.md
 and doc/recal.md, from earlier circuits except the section of doc/crossings.md on the crossings
 of the passives, which runs the present channel; the
 comparator's own offset over 20 samples (0.58 mV, 1 sigma, schematic) is in

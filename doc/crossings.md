@@ -27,6 +27,7 @@ Runs that failed:
 - servo_loop ss_bcs: the measure crossover_hz, crossover_phase found nothing, and other figures rest on it; see build/crossings/spec/servo_loop/ss_bcs/run.log
 - row servo_pm, not measured: 2 of 4 runs gave no value: at ss_bcs, the measure crossover_hz, crossover_phase found nothing, and other figures rest on it; see build/crossings/spec/servo_loop/ss_bcs/run.log
 
+
 ## Calibrated channel at the crossings of the passives
 
 The quadrature bench (an .ac search of the bank code for biq2's quadrature, half unit off) and
@@ -35,33 +36,30 @@ ss_bcs_cold and ff_wcs_hot, from the same configuration.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Peaking time after calibration, core extracted | at least 237.5, at most 262.5 | 241.78 | ns | ss_bcs_cold | met on the schematic |
-| Calibration finished after reset release | at most 50 | 42.502 | us | ss_bcs_cold | met on the schematic |
-| Peak-amplitude nonlinearity, 0 to 50 fC, calibrated code, of full scale | at most 1 | 8.6445 | % | ss_bcs | missed on the schematic |
-| Power, both supplies | at most 6 | 5.8696 | mW | ss_bcs_cold | met on the schematic |
-| Differential peak output per input charge, typical | at least 18, at most 22 | 16.802 | mV/fC | ss_bcs | missed on the schematic |
-| Differential peak output per input charge | at least 16, at most 24 | 16.802 | mV/fC | ss_bcs | met on the schematic |
-| Bank code at which biq2 is in quadrature with the tone, half unit off (.ac, extracted core): at least a code inside the code_range row at the low end, so that a search that ends one code below still lands in it, and within it at the high end | at least 3, at most 29 | 28.66 |  | ss_bcs_cold | met on the schematic |
-| Calibrated code, two codes from each end of the bank | at least 2, at most 29 | 28 |  | ss_bcs_cold | met on the schematic |
-| Lowest plate of an off bank switch in biq1 over the pulses; above 0 V its gate-source voltage stays negative (design review R6) | at least 0 | 0.53569 | V | ff_wcs | met on the schematic |
+| Peaking time after calibration, core extracted | at least 237.5, at most 262.5 | 241.25 | ns | ss_bcs_cold | met on the schematic |
+| Calibration finished after reset release | at most 50 | 42.502 | us | ss_bcs | met on the schematic |
+| Peak-amplitude nonlinearity, 0 to 50 fC, calibrated code, of full scale | at most 1 | 0.6541 | % | ss_bcs | met on the schematic |
+| Power, both supplies | at most 6 | 5.4586 | mW | ss_bcs_cold | met on the schematic |
+| Differential peak output per input charge, typical | at least 18, at most 22 | 22.535 | mV/fC | ss_bcs_cold | missed on the schematic |
+| Differential peak output per input charge | at least 16, at most 24 | 22.535 | mV/fC | ss_bcs_cold | met on the schematic |
+| Bank code at which biq2 is in quadrature with the tone, half unit off (.ac, extracted core): at least a code inside the code_range row at the low end, so that a search that ends one code below still lands in it, and within it at the high end | at least 3, at most 29 | 27.98 |  | ss_bcs_cold | met on the schematic |
+| Calibrated code, two codes from each end of the bank | at least 2, at most 29 | 27 |  | ss_bcs_cold | met on the schematic |
+| Lowest plate of an off bank switch in biq1 over the pulses; above 0 V its gate-source voltage stays negative (design review R6) | at least 0 | 0.45978 | V | ff_wcs_hot | met on the schematic |
 
-9 rows, 2 not met.
+9 rows, 1 not met.
 
 This section was written by scripts/crossings.tcl from `signoff sim sweeps/crossings.toml
-quadrature channel --corner ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot` on the circuits of the tone at
-2.85 MHz and the buffer with 20u/0.5u mirrors, which the `make crossings` target runs after the
-block benches. The two gain rows and the power row are judged here at every corner, although
-the specification sets the typical gain and the power at tt alone. The channel bench's figures
-at each crossing (extracted core):
+quadrature channel --corner ss_bcs,ff_wcs,ss_bcs_cold,ff_wcs_hot` on the circuits with the
+shaper's output sources at 9 um a square of input, which the `make crossings` target runs after
+the block benches; the block-bench section above is from earlier circuits. The two gain rows and
+the power row are judged here at every corner, although the specification sets the typical gain
+and the power at tt alone. The channel bench's figures at each crossing (extracted core; the
+peaking time over every charge of the train, 2 to 50 fC):
 
 | Figure | ss_bcs | ff_wcs | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|
-| quadrature code, half unit off (.ac) | 24.94 | 4.80 | 28.66 | 3.98 |
-| calibrated code | 24 | 4 | 28 | 3 |
-| peaking time, 20 fC (ns) | 245.4 | 244.8 | 241.8 | 251.7 |
-| gain (mV/fC) | 16.80 | 19.25 | 20.38 | 18.00 |
-| nonlinearity, 0 to 50 fC (%) | 8.64 | 0.51 | 4.27 | 0.57 |
-
-The nonlinearity at ss devices with best-case passives comes from biq2's nodes that rise toward
-vdd, node a of the n side when cold and the p output when hot, which leaves about 0.24 and 0.30
-V across their PMOS output sources at the peak; it is listed in signoff/pending (crossing_swing).
+| quadrature code, half unit off (.ac) | 25.60 | 5.37 | 27.98 | 5.29 |
+| calibrated code | 25 | 5 | 27 | 4 |
+| peaking time, 2 to 50 fC (ns) | 247.9 to 254.3 | 248.1 to 255.1 | 241.2 to 250.4 | 251.5 to 256.1 |
+| gain (mV/fC) | 21.38 | 19.82 | 22.54 | 18.43 |
+| nonlinearity, 0 to 50 fC (%) | 0.65 | 0.25 | 0.32 | 0.39 |

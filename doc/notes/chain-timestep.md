@@ -27,3 +27,12 @@ tt stopped at about 21 us with the same message behind the 1.4 pF. A cap_cmim of
 time as it was. The capacitor is one instance either way, so the mismatch draws of the samples
 do not move with its size; adding it in the first place did move them, as its own mismatch is
 drawn among the devices'.
+
+## Sample 19 with the 10 pF capacitor
+
+The CI run of the circuits with the 10 pF capacitor stopped sample 19 at tt 0.18 us into the
+bench's first transient, with the same message; the other 19 samples ran. With a 0.5 ns step
+limit, and separately with abstol 1e-11 and vntol 1e-5 at 1 ns, that sample ran past that point
+(ngspice on the bench's own deck, stopped there). Neither was run on all 20 samples, so the bench
+keeps its 1 ns limit and the stop stands in signoff/pending with chain_offset. A 0.5 ns limit
+takes about 9 instead of 6.5 minutes a sample.
