@@ -29,8 +29,9 @@ xnsink_cascode cascode cascode sink vss sg13_hv_nmos w=4u l=1u  $ the sinks' cas
 xnsink sink sink vss vss sg13_hv_nmos w=4u l=4u  $ unit diode
 
 * vcm replica load
-* Two replica units: their output sources carry three quarters of a unit each, and two of them
-* charge the vcm line after a supply step as fast as one full unit did, with half its impedance.
+* Two replica units: their output sources carry three quarters of a unit each, so together they
+* charge the vcm line after a supply step with half again the current of one full unit, and hold
+* it at half the impedance of one replica.
 xloadcm vcm vcm vcm vp vn vtune vdd vss gm w1=0.5u w2=0.5u
 xloadcm2 vcm vcm vcm vp vn vtune vdd vss gm w1=0.5u w2=0.5u
 xnoffset vcm sink vss vss sg13_hv_nmos w=1u l=4u  $ removes the 2 uA that the servo resistor adds

@@ -26,7 +26,7 @@ xc_shift gate drive cap_cmim w=12u l={av*12u}
 
 * output source
 * 9 um a square of input carries three quarters of the reference unit, an I/g_m near 0.9 V at tt:
-* enough for a 0.5 V fall at a triode gate, and it rests every node low enough (1.97 to 2.03 V
+* enough for a 0.5 V fall at a triode gate, and it rests every node low enough (about 2.0 V
 * at ss devices with best-case passives on 3.0 V) that a 50 fC pulse stays clear of the source's
 * saturation voltage.
 xm6 out vp vdd vdd sg13_hv_pmos w={72u*(w1/l1+w2/l2)} l=4u ng={ceil(8*(w1/l1+w2/l2)-0.001)}  $ 9 um a square of input, 4 um for matching
